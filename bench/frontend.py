@@ -176,7 +176,7 @@ def measure(where, case, unit, dc):
     weights = [weight for _, _, weight in rows]
     elements = [bin(word).count("1") for _, word, _ in rows]
     chop = [1 if (count >> 8) % 2 == 0 else -1 for count in counts]
-    k1 = frontend.k1(unit["unit"], unit["source"], unit["c1"], decks.CLOCK)
+    k1 = frontend.k1(unit["r_in"], unit["source"], unit["c1"], decks.CLOCK)
     spin = slice(decks.STEP, decks.STEP + decks.SPIN)
 
     # the recorded code balances the DC and the chopped field of its own corner; move both

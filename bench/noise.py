@@ -83,7 +83,7 @@ def main():
     found = scale.unit_scale(where, where.folder)
     worst = max(density(where, found["source"], True), density(where, found["source"], False))
     # the two R_in alone set a floor; a run below it has lost the noise of the poly resistors
-    floor = math.sqrt(4 * BOLTZMANN * (where.temp + 273.15) * 2 * found["unit"])
+    floor = math.sqrt(4 * BOLTZMANN * (where.temp + 273.15) * 2 * found["r_in"])
     if worst < floor:
         raise ngspice.SimulationError(f"{worst * 1e9:.2f} nV/rtHz is below the {floor * 1e9:.2f} nV/rtHz of R_in alone")
     print(f"density_nv = {worst * 1e9:.3f}")

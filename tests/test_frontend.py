@@ -79,7 +79,7 @@ def test_level():
 
 
 def test_k1_of_the_design():
-    assert frontend.k1(10e3, 2.3e3, 3.5e-12, 97.65625e-9) == pytest.approx(2.5, rel=0.01)
+    assert frontend.k1(9.16e3, 2.3e3, 3.78e-12, 97.65625e-9) == pytest.approx(2.5, rel=0.01)
 
 
 @pytest.mark.parametrize("gain", [3.0, -3.0])

@@ -4,15 +4,16 @@ from wrachop import decks, scale
 
 
 def test_v_u_of_the_design():
-    # 2 x 10 kOhm + 2.3 kOhm of source over 63 units gives 8.94 mV
-    assert scale.v_u(10e3, 2.3e3) == pytest.approx(0.25 * 22.3e3 / 630e3, rel=1e-12)
+    # 2 x 9.16 kOhm + 2.3 kOhm of source over seven 82.45 kOhm strips gives 8.93 mV
+    assert scale.v_u(82.45e3, 2.3e3) == pytest.approx(0.25 * (2 * 82.45e3 / 9 + 2.3e3) / (7 * 82.45e3), rel=1e-12)
+    assert scale.v_u(82.45e3, 2.3e3) == pytest.approx(8.93e-3, rel=2e-3)
 
 
 def test_v_u_holds_the_ratio_at_its_design_value():
-    # a unit 10% high moves v_u only through the source resistance
-    low, high = scale.v_u(10e3, 2.3e3), scale.v_u(11e3, 2.3e3)
+    # a strip 10% high moves v_u only through the source resistance
+    low, high = scale.v_u(82.45e3, 2.3e3), scale.v_u(90.7e3, 2.3e3)
     assert high < low
-    assert high == pytest.approx(0.25 * (22e3 + 2.3e3) / (63 * 11e3), rel=1e-12)
+    assert high == pytest.approx(0.25 * (2 * 90.7e3 / 9 + 2.3e3) / (7 * 90.7e3), rel=1e-12)
 
 
 def test_launch_edges():

@@ -77,9 +77,9 @@ def level(elements):
     return 2 * elements - LEVELS
 
 
-def k1(unit, source, c1, clock):
-    """2T / (R_total C1) with R_total = 2 R_in + R_source and R_in one unit."""
-    total = 2 * unit + source
+def k1(r_in, source, c1, clock):
+    """2T / (R_total C1) with R_total = 2 R_in + R_source."""
+    total = 2 * r_in + source
     if not all(math.isfinite(value) and value > 0 for value in (total, c1, clock)):
         raise ValueError("resistance, capacitance and clock must be positive")
     return 2 * clock / (total * c1)

@@ -1,6 +1,6 @@
 """The DAC unit v_u and C1 at a corner, with R_in / R_e held at its design value of 1/63.
 
-Only the resistor unit and the source resistance of the plate, switchbox and
+Only the resistor strip and the source resistance of the plate, switchbox and
 chopper come from the corner. The ratio of R_in to the DAC element resistor
 is the one the layout must give, so a reading error in it shows as gain error.
 """
@@ -10,14 +10,17 @@ import math
 from wrachop import ngspice
 
 VREF = 0.5
-R_E_UNITS = 63
+# R_in is nine strips in parallel and R_e seven in series, so R_in / R_e = 1/63
+R_IN_STRIPS = 9
+R_E_STRIPS = 7
+STRIP = "sky130_fd_pr__res_high_po w=0.35 l=81.9"
 
 
 def ratio_deck():
-    lines = ["* one unit and one c1", "vu unit 0 1", "xunit unit 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.1", "vgate gate 0 {vdd}",
+    lines = ["* one strip and one c1", "vu strip 0 1", f"xstrip strip 0 0 {STRIP}", "vgate gate 0 {vdd}",
              "vc1 c1top 0 dc 0 ac 1",
-             "xc1a c1top 0 sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4",
-             "xc1b c1top 0 sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4"]
+             "xc1a c1top 0 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6",
+             "xc1b c1top 0 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6"]
     for phase in range(4):
         gates = {f"{kind}{contact}": "0" for kind in ("BI", "BO", "SP", "SN") for contact in range(4)}
         gates[f"BI{phase}"] = gates[f"BO{(phase + 2) % 4}"] = "gate"
@@ -37,8 +40,8 @@ def ratio_deck():
     lines += [
         ".control",
         "op",
-        "let runit = 1/(-i(vu))",
-        "print runit",
+        "let rstrip = 1/(-i(vu))",
+        "print rstrip",
         "ac lin 1 1 1",
         "let c1 = abs(imag(i(vc1)))/(2*pi)",
         "print c1",
@@ -50,16 +53,16 @@ def ratio_deck():
 
 
 def unit_scale(where, folder):
-    """v_u, the resistor unit, C1 and the mean source resistance of the four phases at this corner."""
-    text = ngspice.deck(where, "resistor unit and source resistance", ratio_deck(), ["hall_plate"])
+    """v_u, the strip, R_in, C1 and the mean source resistance of the four phases at this corner."""
+    text = ngspice.deck(where, "resistor strip and source resistance", ratio_deck(), ["hall_plate"])
     found = ngspice.values(ngspice.run(text, "scale", folder))
-    unit, c1, *sources = ngspice.need(found, "runit", "c1", "rsrc0", "rsrc1", "rsrc2", "rsrc3")
-    if not all(math.isfinite(value) and value > 0 for value in (unit, c1, *sources)):
-        raise ngspice.SimulationError(f"out of range: unit {unit}, c1 {c1}, sources {sources}")
+    strip, c1, *sources = ngspice.need(found, "rstrip", "c1", "rsrc0", "rsrc1", "rsrc2", "rsrc3")
+    if not all(math.isfinite(value) and value > 0 for value in (strip, c1, *sources)):
+        raise ngspice.SimulationError(f"out of range: strip {strip}, c1 {c1}, sources {sources}")
     source = sum(sources) / 4
-    return {"v_u": v_u(unit, source), "unit": unit, "source": source, "sources": sources, "c1": c1}
+    return {"v_u": v_u(strip, source), "strip": strip, "r_in": strip / R_IN_STRIPS, "source": source, "sources": sources, "c1": c1}
 
 
-def v_u(unit, source):
-    """(VREFP - VREFN) / 2 * R_total / R_e, with R_in = one unit and R_e = 63 units."""
-    return VREF / 2 * (2 * unit + source) / (R_E_UNITS * unit)
+def v_u(strip, source):
+    """(VREFP - VREFN) / 2 * R_total / R_e, with R_in nine strips in parallel and R_e seven in series."""
+    return VREF / 2 * (2 * strip / R_IN_STRIPS + source) / (R_E_STRIPS * strip)
