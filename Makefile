@@ -2,12 +2,14 @@
 CONFIG := signoff/wrachop.toml
 CORNER ?= tt
 PYTHON ?= python3
+# the layout script needs the klayout module
+PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 comparator
 
-.PHONY: all check test signoff $(BENCHES) record-codes datasheet rtl clean
+.PHONY: all check test signoff $(BENCHES) record-codes datasheet rtl layout layout-png clean
 
-all: rtl test
+all: rtl layout test
 
 # the test command of the project, as CI runs it
 check: test signoff
@@ -15,7 +17,9 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core first, since every front-end bench simulates it extracted
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 $(BENCHES):
@@ -36,3 +40,10 @@ rtl:
 
 clean:
 	rm -rf build
+
+# the drawn core and its picture for the datasheet
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/core.py --png doc/core_layout.png

@@ -1,6 +1,3 @@
-"""Whole channel on transistors: one lead-in step and one spin at full-scale field."""
-
-
 from wrachop import decks, logic, ngspice, scale
 
 FIELD = 15e-3
@@ -26,14 +23,14 @@ def main():
     stop = start + decks.SPIN * decks.CLOCK
     body = decks.modulator(logic.cosim_netlist(vvp, run_folder=folder), FIELD, 1, stop,
                            probes(start, stop))
-    text = ngspice.deck(where, "whole channel at full-scale field", body, ["core", "integ2", "flash", "modulator", "hall_plate"])
+    text = ngspice.deck(where, "whole channel at full-scale field", body, ["integ2", "flash", "modulator", "hall_plate"])
     found = ngspice.values(ngspice.run(text, "channel", folder))
     ibias, idda, v1_high, v1_low, v2_high, v2_low = ngspice.need(found, "ibias", "idda", "v1_high", "v1_low", "v2_high", "v2_low")
 
     records = logic.read_log(folder / "logic_log.txt")
     # the weight of each live word must be the one of the count where its DAC pulse began
     slips = sum(record.weight != logic.weight(record.count) for record in records)
-    result = logic.replay(records, folder / "replay", lead=decks.STEP, spin=decks.SPIN, copies=3)
+    result = logic.replay(records, folder / "replay", lead=decks.LEAD, spin=decks.SPIN, copies=3)
     if not result["weights_match"]:
         raise ngspice.SimulationError("the replayed weights differ from the live ones")
 

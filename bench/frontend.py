@@ -32,7 +32,7 @@ PROBED = ["v(v1p)", "v(v1n)", "v(xcore.vgp)", "v(xcore.vgn)"]
 
 
 def read_case(name):
-    """Counts, THERM words and weights of a recorded lead-in step and spin."""
+    """Counts, THERM words and weights of a recorded lead-in and spin."""
     path = ngspice.ROOT / "tests" / "cases" / f"frontend_{name}.txt"
     if not path.is_file():
         raise ngspice.SimulationError(f"no recorded code {path}; make record-codes writes it")
@@ -44,10 +44,10 @@ def read_case(name):
         if len(fields) != 3 or len(fields[1]) != 7 or set(fields[1]) - {"0", "1"}:
             raise ngspice.SimulationError(f"{path}:{number}: expected count, seven bits and weight")
         rows.append((int(fields[0]), int(fields[1], 2), int(fields[2])))
-    if len(rows) != decks.STEP + decks.SPIN:
-        raise ngspice.SimulationError(f"{path} holds {len(rows)} words, not {decks.STEP + decks.SPIN}")
-    if rows[0][0] != logic.RESET_COUNT or rows[decks.STEP][0] != 0:
-        raise ngspice.SimulationError(f"{path} does not begin with the lead-in step before a spin")
+    if len(rows) != decks.LEAD + decks.SPIN:
+        raise ngspice.SimulationError(f"{path} holds {len(rows)} words, not {decks.LEAD + decks.SPIN}")
+    if rows[0][0] != logic.RESET_COUNT or rows[decks.LEAD][0] != 0:
+        raise ngspice.SimulationError(f"{path} does not begin with the lead-in before a spin")
     # the weights were logged by the demodulator itself; each must be the weight of its word's count
     for count, _, weight in rows:
         if weight != logic.weight(count):
@@ -139,7 +139,7 @@ def run_pass(where, name, field, elements, counts):
     folder = where.folder / name
     folder.mkdir(exist_ok=True)
     stop = decks.launch(len(elements)) + 1e-9
-    text = ngspice.deck(where, f"front end, {name}", transient(field, elements, counts, stop), ["core", "hall_plate"])
+    text = ngspice.deck(where, f"front end, {name}", transient(field, elements, counts, stop), ["hall_plate"])
     found = ngspice.values(ngspice.run(text, "frontend", folder))
     (ibias,) = ngspice.need(found, "ibias")
 
@@ -156,7 +156,7 @@ def run_pass(where, name, field, elements, counts):
 def dc_input(where, name):
     """The DC at the modulator input that the DAC must cancel: plate offset after the chopper
     and every offset of the core referred to the input, from the source that centres V1."""
-    text = ngspice.deck(where, "front end at DC", circuit(0.0, hold()), ["core", "hall_plate"])
+    text = ngspice.deck(where, "front end at DC", circuit(0.0, hold()), ["hall_plate"])
     spice = ngspice.Pipe(text, name, where.folder)
     try:
         offset, _ = spice.centre("vx", "v(v1p)-v(v1n)", -40e-3, 40e-3, 2e-3)
@@ -177,7 +177,7 @@ def measure(where, case, unit, dc):
     elements = [bin(word).count("1") for _, word, _ in rows]
     chop = [1 if (count >> 8) % 2 == 0 else -1 for count in counts]
     k1 = frontend.k1(unit["r_in"], unit["source"], unit["c1"], decks.CLOCK)
-    spin = slice(decks.STEP, decks.STEP + decks.SPIN)
+    spin = slice(decks.LEAD, decks.LEAD + decks.SPIN)
 
     # the recorded code balances the DC and the chopped field of its own corner; move both
     # to this corner's before the first pass
@@ -196,17 +196,17 @@ def measure(where, case, unit, dc):
     previous = None
     for number in range(1, PASSES + 1):
         charge, v1, ibias = run_pass(where, f"{case}_pass{number}", field, elements, counts)
-        signed = sum(frontend.step_rises(v1, decks.STEP, decks.STEP, 4, DRIFT_WINDOW))
+        signed = sum(frontend.step_rises(v1, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW))
         drift = abs(signed)
         print(f"{case}_pass{number}_drift_mv = {signed * 1e3:.3f}")
         if number == PASSES or number > 1 and drift <= DRIFT_LIMIT:
             break
         if previous:
             since = difference(elements, previous[1])
-            per_element = frontend.element_gain(model, previous[0], signed, since, decks.STEP, decks.STEP, 4, DRIFT_WINDOW)
+            per_element = frontend.element_gain(model, previous[0], signed, since, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
             print(f"{case}_pass{number + 1}_element_gain = {per_element / model:.3f}")
         previous = (signed, elements)
-        rises = frontend.step_rises(charge, decks.STEP, decks.STEP, 4, DRIFT_WINDOW)
+        rises = frontend.step_rises(charge, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
         held = sum(rises) / decks.SPIN
         chopped = sum(sign * rise for sign, rise in zip(signs, rises)) / decks.SPIN
         # what is left is a fraction of an element a step: first order adds it as lone
@@ -215,8 +215,8 @@ def measure(where, case, unit, dc):
         # the corrector resolves whole element-words, each worth several times the drift
         # allowed; the remainder goes on one word of the last window
         change = difference(elements, previous[1])
-        expected = signed + per_element * frontend.window_drift(change, decks.STEP, decks.STEP, 4, DRIFT_WINDOW)
-        elements, expected = frontend.place_remainder(elements, expected, per_element, decks.STEP, decks.STEP, 4, DRIFT_WINDOW)
+        expected = signed + per_element * frontend.window_drift(change, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
+        elements, expected = frontend.place_remainder(elements, expected, per_element, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
         print(f"{case}_pass{number + 1}_expected_drift_mv = {expected * 1e3:.3f}")
 
     peak = max(map(abs, v1[spin]))
@@ -229,7 +229,7 @@ def measure(where, case, unit, dc):
         raise ngspice.SimulationError(f"{case}: V1 drifts {drift * 1e3:.1f} mV over the spin after {number} passes, more than {DRIFT_LIMIT * 1e3:g} mV")
 
     levels = [frontend.level(count) for count in elements[spin]]
-    value = frontend.reading(levels, weights[spin], frontend.steps(charge[decks.STEP:]), k1, unit["v_u"])
+    value = frontend.reading(levels, weights[spin], frontend.steps(charge[decks.LEAD:]), k1, unit["v_u"])
     emf = field * ibias / 200e-6
     return value, emf
 

@@ -31,25 +31,25 @@ esv sv 0 v2n v2p 10
 rsv sv srv 1e9
 csv srv 0 1
 
-* r_in
-xrinp cp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
-xrinn cn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
+* r_in, nine 81.9 um strips side by side as one wide strip
+xrinp cp vgp 0 sky130_fd_pr__res_high_po w=3.15 l=81.9
+xrinn cn vgn 0 sky130_fd_pr__res_high_po w=3.15 l=81.9
 
-* dac at code 4: four elements subtract, three add
-xdp0 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp1 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp2 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp3 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp4 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp5 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp6 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn0 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn1 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn2 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn3 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn4 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn5 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn6 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
+* dac at code 4: four elements subtract, three add; seven strips as one
+xdp0 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp1 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp2 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp3 vrefn vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp4 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp5 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp6 vrefp vgp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn0 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn1 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn2 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn3 vrefp vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn4 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn5 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn6 vrefn vgn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
 
 * first integrator, probe in series with each ota output
 xota vdda 0 vgp vgn op1 on1 vcm ib1 ota1
@@ -57,8 +57,8 @@ vxp op1 v1p dc 0 ac 0
 vxn on1 v1n dc 0 ac 0
 ixp 0 op1 dc 0 ac 0
 ixn 0 on1 dc 0 ac 0
-xc1p vgp v1n sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
-xc1n vgn v1p sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+xc1p vgp v1n sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
+xc1n vgn v1p sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
 cwgp vgp 0 20f
 cwgn vgn 0 20f
 cwop v1p 0 30f

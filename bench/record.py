@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from wrachop import decks, logic, ngspice
 
-HEADER = """# THERM words and demodulator weights of one lead-in step and one spin, written by
+HEADER = """# THERM words and demodulator weights of the lead-in and one spin, written by
 # bench/record.py (make record-codes) from the whole channel on transistors at {corner},
 # field {field:g} V, plate offset sign +1. One line a word: count, THERM, weight.
 """
@@ -14,14 +14,14 @@ def record(where, case, field):
     folder = where.folder / case
     folder.mkdir(exist_ok=True)
     vvp = logic.build_cosim(folder)
-    stop = decks.launch(decks.STEP + decks.SPIN) + 1e-9
+    stop = decks.launch(decks.LEAD + decks.SPIN) + 1e-9
     probes = f".save i(vhb)\n.meas tran ibias avg i(vhb) from={decks.spin_start():.10g} to={stop:.10g}"
     body = decks.modulator(logic.cosim_netlist(vvp, run_folder=folder), field, 1, stop, probes)
-    text = ngspice.deck(where, f"whole channel, {case} field", body, ["core", "integ2", "flash", "modulator", "hall_plate"])
+    text = ngspice.deck(where, f"whole channel, {case} field", body, ["integ2", "flash", "modulator", "hall_plate"])
     ngspice.run(text, "record", folder)
-    records = logic.read_log(folder / "logic_log.txt")[:decks.STEP + decks.SPIN]
-    if len(records) != decks.STEP + decks.SPIN or records[decks.STEP].count != 0:
-        raise ngspice.SimulationError(f"{case}: the log does not hold a lead-in step and a spin")
+    records = logic.read_log(folder / "logic_log.txt")[:decks.LEAD + decks.SPIN]
+    if len(records) != decks.LEAD + decks.SPIN or records[decks.LEAD].count != 0:
+        raise ngspice.SimulationError(f"{case}: the log does not hold the lead-in and a spin")
     lines = [HEADER.format(corner=where.name, field=field)]
     lines += [f"{record.count} {record.therm:07b} {record.weight}\n" for record in records]
     (ngspice.ROOT / "tests" / "cases" / f"frontend_{case}.txt").write_text("".join(lines))

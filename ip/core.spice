@@ -12,14 +12,6 @@ xc1p0 VGP V1N sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 xc1p1 VGP V1N sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 xc1n0 VGN V1P sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 xc1n1 VGN V1P sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
-
-* estimated wire loads
-cwcp CP VSSA 30f
-cwcn CN VSSA 30f
-cwgp VGP VSSA 20f
-cwgn VGN VSSA 20f
-cwop V1P VSSA 30f
-cwon V1N VSSA 30f
 .ends core
 
 * r_in: nine strips in parallel, one ninth of a strip; the same strip as the dac, so heads cancel in the ratio

@@ -6,9 +6,9 @@ module phase_divider (
   output logic       CHOP
 );
 
-  // reset to the lead-in step, phase 3
+  // reset to a lead-in of 32 clocks at the end of phase 3, so the first spin starts soon
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) COUNT <= 10'd768;
+    if (!RST_N) COUNT <= 10'd992;
     else        COUNT <= COUNT + 10'd1;
 
   // switch controls move half a period after the count

@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from wrachop import logic
-from wrachop.logic import LogicError, RESET_COUNT, SPIN, STEP, K_CODE, chop, weight, word_for_level
+from wrachop.logic import LogicError, LEAD, RESET_COUNT, SPIN, STEP, K_CODE, chop, weight, word_for_level
 from wrachop.therm import read_columns, read_therm
 
-FIRST_VALID = STEP + 3 * SPIN - 1 + logic.LATENCY
+FIRST_VALID = LEAD + 3 * SPIN - 1 + logic.LATENCY
 DIVISOR = 15000 * 82824 * 64
 
 
@@ -63,7 +63,7 @@ def run_words(words, folder, vvp, square=None):
 
 @pytest.mark.parametrize("value", [1, -1, 3, -3])
 def test_constant_chopped_level(value, tmp_path, replay_vvp):
-    run = run_words(chopped(value, STEP + 5 * SPIN), tmp_path, replay_vvp)
+    run = run_words(chopped(value, LEAD + 5 * SPIN), tmp_path, replay_vvp)
     assert [cycle for cycle, _, _ in run.valid] == [FIRST_VALID + k * SPIN for k in range(3)]
     for _, code, ovr in run.valid:
         assert abs(code - value * K_CODE) <= 1
@@ -73,7 +73,7 @@ def test_constant_chopped_level(value, tmp_path, replay_vvp):
 @pytest.mark.parametrize("v_u", [8200, 9150])
 def test_scale_follows_the_parameter(v_u, tmp_path):
     vvp = logic.build_replay(tmp_path, v_u_uv=v_u)
-    run = run_words(chopped(3, STEP + 3 * SPIN), tmp_path, vvp)
+    run = run_words(chopped(3, LEAD + 3 * SPIN), tmp_path, vvp)
     assert abs(run.valid[0][1] - 3 * 16384 * v_u / 15000) <= 1
 
 
@@ -91,17 +91,17 @@ def test_scale_defaults_agree():
 
 def test_random_words_match_reference(tmp_path, replay_vvp):
     generator = random.Random(20)
-    words = [generator.randrange(128) for _ in range(STEP + 4 * SPIN)]
+    words = [generator.randrange(128) for _ in range(LEAD + 4 * SPIN)]
     run = run_words(words, tmp_path, replay_vvp)
-    ends = [STEP + k * SPIN - 1 for k in (3, 4)]
+    ends = [LEAD + k * SPIN - 1 for k in (3, 4)]
     expected = [reference_code(words, end) for end in ends]
     assert [(code, ovr) for _, code, ovr in run.valid] == expected
 
 
 def test_ramp_fixes_the_decimation_instant(tmp_path, replay_vvp):
     # a chopped staircase from -7 to +7 moves the output by tens of codes a word
-    words = chopped(1, STEP)
-    words += [word_for_level((2 * (i * 8 // (3 * SPIN)) - 7) * chop(RESET_COUNT + STEP + i))
+    words = chopped(1, LEAD)
+    words += [word_for_level((2 * (i * 8 // (3 * SPIN)) - 7) * chop(RESET_COUNT + LEAD + i))
               for i in range(3 * SPIN)]
     end = len(words) - 1
     expected = reference_code(words, end)
@@ -113,20 +113,21 @@ def test_ramp_fixes_the_decimation_instant(tmp_path, replay_vvp):
 # weight alignment
 
 def test_trace_weight_is_that_of_the_count_before_the_edge(tmp_path, replay_vvp):
-    words = chopped(1, STEP + SPIN)
+    words = chopped(1, LEAD + SPIN)
     run = run_words(words, tmp_path, replay_vvp)
     for index, record in enumerate(run.trace[:len(words)]):
         assert record.count == (RESET_COUNT + index) % SPIN
         assert record.therm == words[index]
         assert record.weight == weight(record.count)
-    assert run.trace[0].weight == -1 and run.trace[STEP].weight == 1
-    assert run.trace[STEP + 128].weight == 127 and run.trace[STEP + 256].weight == -1
+    # the lead-in starts at step position 224 of phase 3, where the weight is -48
+    assert run.trace[0].weight == -48 and run.trace[LEAD].weight == 1
+    assert run.trace[LEAD + 128].weight == 127 and run.trace[LEAD + 256].weight == -1
 
 
 def test_alignment_of_weights_to_words(tmp_path, replay_vvp):
     # +7 in the first half of every step, -7 in the second, cancels only when aligned
     words = [word_for_level(7 * chop(RESET_COUNT + i) * (1 if (RESET_COUNT + i) % STEP < 128 else -1))
-             for i in range(STEP + 3 * SPIN)]
+             for i in range(LEAD + 3 * SPIN)]
     end = len(words) - 1
     aligned = reference_code(words, end)
     count_after_edge = reference_code(words, end, offset=1)
@@ -142,7 +143,7 @@ def test_alignment_of_weights_to_words(tmp_path, replay_vvp):
 # square mode
 
 def test_square_mode_gain(tmp_path, replay_vvp):
-    words = chopped(3, STEP + 5 * SPIN)
+    words = chopped(3, LEAD + 5 * SPIN)
     sine = run_words(words, tmp_path / "sine", replay_vvp).valid
     square = run_words(words, tmp_path / "square", replay_vvp, square=[1] * len(words)).valid
     # the mode reaches the logic during reset and takes effect after the lead-in step
@@ -153,9 +154,9 @@ def test_square_mode_gain(tmp_path, replay_vvp):
 
 
 def test_mode_change_holds_valid_low(tmp_path, replay_vvp):
-    cycles = STEP + 9 * SPIN
+    cycles = LEAD + 9 * SPIN
     words = chopped(3, cycles)
-    change = STEP + 3 * SPIN + 500
+    change = LEAD + 3 * SPIN + 500
     square = [0] * change + [1] * (cycles - change)
     run = run_words(words, tmp_path, replay_vvp, square=square)
     valid = {cycle: code for cycle, code, _ in run.valid}
@@ -168,9 +169,9 @@ def test_mode_change_holds_valid_low(tmp_path, replay_vvp):
 
 @pytest.mark.parametrize("lead, first_sine_spin", [(3, 5), (2, 6)])
 def test_mode_change_back_to_sine(lead, first_sine_spin, tmp_path, replay_vvp):
-    cycles = STEP + 9 * SPIN
+    cycles = LEAD + 9 * SPIN
     words = chopped(-1, cycles)
-    change = STEP + 4 * SPIN - lead
+    change = LEAD + 4 * SPIN - lead
     square = [1] * change + [0] * (cycles - change)
     run = run_words(words, tmp_path, replay_vvp, square=square)
     # two synchroniser stages: a change three words before a spin boundary makes it, two do not
@@ -185,7 +186,7 @@ def test_mode_change_back_to_sine(lead, first_sine_spin, tmp_path, replay_vvp):
 # reset and over-range
 
 def test_first_code_covers_exactly_three_spins(tmp_path, replay_vvp):
-    words = chopped(7, STEP) + chopped(1, 3 * SPIN, STEP) + chopped(-7, SPIN, STEP)
+    words = chopped(7, LEAD) + chopped(1, 3 * SPIN, LEAD) + chopped(-7, SPIN, LEAD)
     run = run_words(words, tmp_path, replay_vvp)
     cycle, code, ovr = run.valid[0]
     assert cycle == FIRST_VALID
@@ -193,14 +194,14 @@ def test_first_code_covers_exactly_three_spins(tmp_path, replay_vvp):
 
 
 def test_valid_low_for_three_periods_after_reset(tmp_path, replay_vvp):
-    run = run_words(chopped(1, STEP + 4 * SPIN), tmp_path, replay_vvp)
+    run = run_words(chopped(1, LEAD + 4 * SPIN), tmp_path, replay_vvp)
     assert run.valid[0][0] == FIRST_VALID
     assert all(cycle >= FIRST_VALID for cycle, _, _ in run.valid)
 
 
 @pytest.mark.parametrize("first, second", [(7, 1), (1, 7), (-5, -1), (-1, -5)])
 def test_over_range_saturates(first, second, tmp_path, replay_vvp):
-    words = chopped(first, STEP + 3 * SPIN) + chopped(second, 3 * SPIN, STEP + 3 * SPIN)
+    words = chopped(first, LEAD + 3 * SPIN) + chopped(second, 3 * SPIN, LEAD + 3 * SPIN)
     run = run_words(words, tmp_path, replay_vvp)
     codes = {cycle: (code, ovr) for cycle, code, ovr in run.valid}
     for cycle, value in ((FIRST_VALID, first), (FIRST_VALID + 3 * SPIN, second)):
@@ -261,7 +262,7 @@ def test_read_log_missing(tmp_path):
 @pytest.fixture(scope="module")
 def logged(tmp_path_factory, replay_vvp):
     folder = tmp_path_factory.mktemp("live")
-    words = chopped(7, STEP) + chopped(3, SPIN, STEP) + chopped(-7, SPIN, STEP + SPIN)
+    words = chopped(7, LEAD) + chopped(3, SPIN, LEAD) + chopped(-7, SPIN, LEAD + SPIN)
     return logic.simulate(words, folder, vvp=replay_vvp).trace
 
 
@@ -274,8 +275,8 @@ def test_replay_of_a_log(logged, tmp_path):
 
 def test_replay_rejects_other_weights(logged, tmp_path):
     records = list(logged)
-    records[STEP + 40] = logic.Record(records[STEP + 40].cycle, records[STEP + 40].count,
-                                      records[STEP + 40].therm, -records[STEP + 40].weight)
+    records[LEAD + 40] = logic.Record(records[LEAD + 40].cycle, records[LEAD + 40].count,
+                                      records[LEAD + 40].therm, -records[LEAD + 40].weight)
     with pytest.raises(LogicError, match="weight"):
         logic.replay(records, tmp_path)
 
@@ -287,7 +288,7 @@ def test_replay_needs_a_valid(logged, tmp_path):
 
 def test_replay_rejects_short_log(logged, tmp_path):
     with pytest.raises(LogicError):
-        logic.replay(logged[:STEP + 100], tmp_path)
+        logic.replay(logged[:LEAD + 100], tmp_path)
 
 
 # ngspice co-simulation hook
@@ -358,7 +359,7 @@ wrdata therm.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(t
     moves = [move for move in moves if move[2] > release]
     assert sorted((name, rising) for name, rising, _ in moves) == [
         ("chop", True), ("ph0", True), ("ph3", False)]
-    entry = first_edge + (STEP - 1) * period
+    entry = first_edge + (LEAD - 1) * period
     for _, _, moment in moves:
         lag = min(moment - edge for edge in falling if edge <= moment)
         assert 0 < lag < 1e-9

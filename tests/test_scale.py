@@ -1,6 +1,6 @@
 import pytest
 
-from wrachop import decks, scale
+from wrachop import decks, logic, scale
 
 
 def test_v_u_of_the_design():
@@ -23,7 +23,8 @@ def test_launch_edges():
     assert decks.rising(decks.RESET_CLOCKS) - decks.launch(0) == pytest.approx(decks.CLOCK / 2)
 
 
-def test_spin_starts_one_step_after_reset():
-    assert decks.spin_start() == pytest.approx((decks.RESET_CLOCKS + 256) * decks.CLOCK)
+def test_spin_starts_one_lead_in_after_reset():
+    assert decks.LEAD == logic.LEAD == 32
+    assert decks.spin_start() == pytest.approx((decks.RESET_CLOCKS + 32) * decks.CLOCK)
     # reset is released between the falling edge of record 0 and the rising edge that reads it
     assert decks.launch(0) < decks.RELEASE < decks.rising(decks.RESET_CLOCKS)

@@ -1,6 +1,6 @@
 import pytest
 
-from wrachop.therm import ThermError, read_columns, read_therm
+from wrachop.therm import ThermError, full_code_margin, read_columns, read_therm
 
 PERIOD = 100e-9
 FIRST_EDGE = 50e-9
@@ -144,3 +144,36 @@ def test_no_edge_inside_the_data(tmp_path):
     path = write_wrdata(tmp_path / "therm.txt", WORDS)
     with pytest.raises(ThermError, match="no rising edge"):
         read_therm(path, BITS, PERIOD, 1e-3, BEFORE, SUPPLY)
+
+
+# full-code margin of the quantizer input
+
+def margin_case(high, low):
+    times = [0.0, 1.0, 2.0, 3.0]
+    positive = [0.9, 0.9 + high, 0.9 + low, 0.9]
+    return times, positive, [0.9] * 4
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.020, -0.010, 0.004), (0.010, -0.020, 0.004), (0.030, 0.0, -0.006)])
+def test_full_code_margin_takes_the_closer_side(high, low, expected):
+    times, positive, negative = margin_case(high, low)
+    assert full_code_margin(times, positive, negative, [1.0, 2.0], 0.0, 0.024) == pytest.approx(expected, abs=1e-12)
+
+
+def test_full_code_margin_samples_ahead_of_the_edge():
+    # a kick right at the edge is not what the comparators sampled
+    times, positive, negative = [0.0, 0.9, 1.0, 2.0], [0.9, 0.91, 0.95, 0.9], [0.9] * 4
+    assert full_code_margin(times, positive, negative, [1.0], 0.1, 0.024) == pytest.approx(0.014, abs=1e-12)
+
+
+def test_full_code_margin_keeps_the_sign_of_the_input():
+    # QN above QP is a negative input, judged against the threshold of code 0
+    times, positive, negative = [0.0, 1.0], [0.9, 0.9], [0.9, 0.93]
+    assert full_code_margin(times, positive, negative, [1.0], 0.0, 0.024) == pytest.approx(-0.006, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, threshold", [([], 0.024), ([1.0], 0.0), ([5.0], 0.024)])
+def test_full_code_margin_rejects_bad_input(edges, threshold):
+    times, positive, negative = margin_case(0.01, -0.01)
+    with pytest.raises(ThermError):
+        full_code_margin(times, positive, negative, edges, 0.0, threshold)

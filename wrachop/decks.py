@@ -3,6 +3,8 @@
 CLOCK = 97.65625e-9
 STEP = 256
 SPIN = 1024
+# clocks from reset to the first spin, as the phase divider resets
+LEAD = 32
 RESET_CLOCKS = 4
 # fields of the codes recorded for the front-end benches
 CASES = {"zero": 0.0, "plus": 15e-3, "minus": -15e-3}
@@ -84,5 +86,5 @@ def launch(record):
 
 
 def spin_start():
-    """The switch edge where phase 0 of the first spin begins, one lead-in step after reset."""
-    return launch(STEP)
+    """The switch edge where phase 0 of the first spin begins, one lead-in after reset."""
+    return launch(LEAD)

@@ -11,7 +11,9 @@ RTL = ["rtl/phase_divider.sv", "rtl/demodulator.sv", "rtl/decimator.sv", "rtl/wr
 
 STEP = 256
 SPIN = 1024
-RESET_COUNT = 768
+RESET_COUNT = 992
+# clocks from reset to the first spin
+LEAD = SPIN - RESET_COUNT
 
 def _scale_parameter():
     # the scale lives once, as the default of the top-level RTL parameter
@@ -224,15 +226,15 @@ def simulate(words, folder, square=None, vvp=None):
     return Run(read_log(trace), valid, int(fed.group(1)))
 
 
-def replay(records, folder, lead=STEP, spin=SPIN, copies=3):
-    """First VALID CODE of the logged lead-in step followed by the logged spin, repeated."""
+def replay(records, folder, lead=LEAD, spin=SPIN, copies=3):
+    """First VALID CODE of the logged lead-in followed by the logged spin, repeated."""
     if lead != SPIN - RESET_COUNT or spin != SPIN:
         raise LogicError(f"the logic runs a lead-in of {SPIN - RESET_COUNT} and spins of {SPIN} clocks")
     records = list(records)
     if len(records) < lead + spin:
         raise LogicError(f"{len(records)} records, {lead + spin} needed")
     if records[0].count != RESET_COUNT or records[lead].count != 0:
-        raise LogicError("log does not start with the lead-in step before a spin")
+        raise LogicError("log does not start with the lead-in before a spin")
     body = records[lead:lead + spin]
     sequence = records[:lead] + body * copies
     run = simulate([record.therm for record in sequence], folder)

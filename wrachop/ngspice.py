@@ -10,9 +10,9 @@ from wrachop import BenchError, opsearch
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# parents hold only their own subcircuit, so a deck lists them after the leaf cells
+# parents hold only their own subcircuit, so a deck lists them after the leaf cells; the
+# core is a leaf, since it is drawn and signoff gives its extracted netlist with the cells
 PARENTS = {
-    "core": "ip/core.spice",
     "integ2": "ip/integ2.spice",
     "flash": "ip/flash.spice",
     "modulator": "ip/modulator.spice",

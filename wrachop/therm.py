@@ -121,3 +121,17 @@ def read_therm(path, columns, period, first_edge, before, supply, bits=None, cou
                 word |= 1 << bit
         words.append(word)
     return Words(edges, words, [bin(word).count("1") for word in words])
+
+
+def full_code_margin(times, positive, negative, edges, before, threshold):
+    """Room left between the full-code threshold and the quantizer input V(QP) - V(QN),
+    sampled `before` seconds ahead of each rising edge, on whichever side comes closer.
+    A negative margin means the input passed the threshold of code 7 or of code 0."""
+    if not threshold > 0 or before < 0:
+        raise ThermError(f"threshold {threshold} must be positive and the sampling offset {before} not negative")
+    if not edges:
+        raise ThermError("no sampling edge")
+    if len(times) != len(positive) or len(times) != len(negative):
+        raise ThermError("times and quantizer inputs differ in length")
+    samples = [_value_at(times, positive, edge - before) - _value_at(times, negative, edge - before) for edge in edges]
+    return threshold - max(max(samples), -min(samples))

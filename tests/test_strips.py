@@ -1,0 +1,62 @@
+import pytest
+
+from wrachop.strips import StripError, core_strips, group, silent
+
+MODEL = "VSSA sky130_fd_pr__res_high_po_0p35 l=81.9"
+
+
+def netlist(r_in=9, dac=7, broken=None):
+    lines = [".subckt other A B", "X0 a b VSSA sky130_fd_pr__res_high_po_0p35 l=81.9", ".ends",
+             ".subckt core VDDA VSSA SP SN"]
+    count = 0
+
+    def strip(first, second):
+        nonlocal count
+        lines.append(f"X{count} {first} {second} {MODEL}")
+        count += 1
+
+    for side in "pn":
+        for _ in range(r_in):
+            strip(f"c{side}", f"vg{side}")
+        for element in range(7):
+            nets = [f"xdac_xe{element}_a{side}"] + [f"net_{element}_{side}_{k}" for k in range(1, dac)] + [f"vg{side}"]
+            for index, (first, second) in enumerate(zip(nets, nets[1:])):
+                if broken == (element, side) and index == 3:
+                    continue
+                strip(first, second)
+    strip("VSSA", "VSSA")
+    strip("xota_zp", "xota_d1p")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def test_groups_of_the_core():
+    strips = core_strips(netlist())
+    groups = group(strips)
+    assert len(groups) == 16
+    assert len(groups["r_in_p"]) == 9 and len(groups["r_in_n"]) == 9
+    assert all(len(groups[f"dac{k}_{side}"]) == 7 for k in range(7) for side in "pn")
+    # a dummy and another block's resistor belong to no group
+    named = {name for members in groups.values() for name in members}
+    assert len(named) == 116 and len(strips) == 118
+
+
+def test_only_the_core_subcircuit_is_read():
+    assert "x0" in core_strips(netlist()) and len(core_strips(netlist())) == 118
+
+
+@pytest.mark.parametrize("text", [netlist(r_in=8), netlist(dac=6), netlist(broken=(3, "n")), ".subckt ota1 A\n.ends"])
+def test_wrong_strips_fail(text):
+    with pytest.raises(StripError):
+        group(core_strips(text))
+
+
+def test_silent_strips():
+    noise = {"x1": 1e-9, "x2": 0.0, "x3": -1e-12, "x4": 2e-9}
+    assert silent(noise, ["x4", "x2", "x1", "x3"]) == ["x2", "x3"]
+    assert silent(noise, ["x1", "x4"]) == []
+
+
+def test_silent_needs_every_figure():
+    with pytest.raises(StripError):
+        silent({"x1": 1e-9}, ["x1", "x5"])
