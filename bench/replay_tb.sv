@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module replay_tb #(
-  parameter int V_U_UV = 8815
+  parameter int V_U_UV = 8897
 );
 
   localparam real HALF_PERIOD = 48.828125;

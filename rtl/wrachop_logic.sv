@@ -1,5 +1,5 @@
 module wrachop_logic #(
-  parameter int V_U_UV = 8815
+  parameter int V_U_UV = 8897
 ) (
   input  logic        CLK,
   input  logic        RST_N,
