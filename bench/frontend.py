@@ -1,21 +1,4 @@
-"""Front end at one field: plate, switchbox, chopper and core, the DAC driven by a recorded code.
-
-The switch phases and the DAC words follow the recorded counts, launched at the
-falling edges where the logic launched them. The code's mean and its chopped part
-are first moved to the DC and the field of this corner. A first pass then measures
-the rise of V' = V1 + V(VGP) - V(VGN) over each step, and the second pass adds what
-is left, held and chopped, through a first-order corrector, so that V1 stays put.
-One element-word moves V1 by about 50 mV, five times the drift allowed, so
-what is left after the corrector goes on one word of the last averaging window.
-A lone element moves V1 less than the charge balance says, since its two
-transitions take part of its charge, so a third pass, where one is needed,
-takes the drift per element-word from the two passes before it.
-The input is read from the charge on C1 weighted by the demodulator's own weights
-over one spin.
-"""
-
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -148,6 +131,7 @@ def run_pass(where, name, field, elements, counts):
     if instants[-1] > times[-1]:
         raise ngspice.SimulationError(f"{name}: the run ends before the last sample")
     sample = {key: numpy.interp(instants, times, values) for key, values in columns.items()}
+    # V' = V1 + V(VGP) - V(VGN) is the differential charge on C1 over C1
     total = sample["v(v1p)"] - sample["v(v1n)"] + sample["v(xcore.vgp)"] - sample["v(xcore.vgn)"]
     v1 = sample["v(v1p)"] - sample["v(v1n)"]
     return list(total), list(v1), abs(ibias)
@@ -228,6 +212,7 @@ def measure(where, case, unit, dc):
     if drift > DRIFT_LIMIT:
         raise ngspice.SimulationError(f"{case}: V1 drifts {drift * 1e3:.1f} mV over the spin after {number} passes, more than {DRIFT_LIMIT * 1e3:g} mV")
 
+    # the input from the charge on C1, weighted by the demodulator's own weights over the spin
     levels = [frontend.level(count) for count in elements[spin]]
     value = frontend.reading(levels, weights[spin], frontend.steps(charge[decks.LEAD:]), k1, unit["v_u"])
     emf = field * ibias / 200e-6
@@ -246,10 +231,7 @@ def main():
         print(f"offset_uv = {abs(value) * 1e6:.3f}")
         print(f"offset_signed_uv = {value * 1e6:.3f}")
     else:
-        # one ngspice a field, each in its own folder
-        with ThreadPoolExecutor(2) as pool:
-            runs = [pool.submit(measure, where, case, unit, dc) for case in ("plus", "minus")]
-            (plus, emf_plus), (minus, emf_minus) = [done.result() for done in runs]
+        (plus, emf_plus), (minus, emf_minus) = [measure(where, case, unit, dc) for case in ("plus", "minus")]
         gain = (plus - minus) / (emf_plus - emf_minus)
         print(f"gain = {gain:.6f}")
         print(f"gain_error_pct = {abs(gain - 1) * 100:.4f}")

@@ -16,8 +16,10 @@ def window():
 def probes(start, stop):
     lines = [".save " + " ".join(BITS + QUANTIZER) + " " + " ".join(f"v(xmod.{node})" for node in NODES)
              + " v(xmod.xflash.l0) v(xmod.xflash.l6)"]
-    # comparator 7 trips at L6 - L0, comparator 1 at L0 - L6
-    lines.append(f".meas tran full_code avg par('v(xmod.xflash.l6)-v(xmod.xflash.l0)') from={start:.10g} to={stop:.10g}")
+    # comparator 7 trips at L6 - L0, comparator 1 at L0 - L6; par() in a measure would need
+    # its own saved vector, so the taps are averaged apart
+    for tap in ("l0", "l6"):
+        lines.append(f".meas tran {tap}_mean avg v(xmod.xflash.{tap}) from={start:.10g} to={stop:.10g}")
     for node in NODES:
         lines.append(f".meas tran {node}_max max v(xmod.{node}) from={start:.10g} to={stop:.10g}")
         lines.append(f".meas tran {node}_min min v(xmod.{node}) from={start:.10g} to={stop:.10g}")
@@ -37,7 +39,8 @@ def run(where, sign):
     found = ngspice.values(ngspice.run(text, "overload", folder))
     lows = ngspice.need(found, *(f"{node}_min" for node in NODES))
     highs = ngspice.need(found, *(f"{node}_max" for node in NODES))
-    (full_code,) = ngspice.need(found, "full_code")
+    low_tap, high_tap = ngspice.need(found, "l0_mean", "l6_mean")
+    full_code = high_tap - low_tap
     headroom = min(min(lows), where.vdd - max(highs))
 
     clocks = round((stop - start) / decks.CLOCK)

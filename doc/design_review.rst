@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and
 arithmetic against the specification and the locked rows. A second review
-of the plan added two cases (R-1 and R-2). Each row gives the failing case,
-its severity, the fix and what covers it in this project.
+of the plan added two cases (R-1 and R-2), and a review of the revised plan
+(resistor strips, simulation cost, layout, model, logic flow and planted
+faults) added DR-9 to DR-12. Each row gives the failing case, its severity,
+the fix and what covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ its severity, the fix and what covers it in this project.
      - Constant multiply after the sinc3, saturation at +-32767 with OVR,
        square weight 81, DEMOD_SQUARE synchronised and applied at a spin
        boundary, VALID low for three output periods. The channel bench
-       replays the lead-in step and three copies of the spin.
+       replays the lead-in and three copies of the spin.
      - ``tests/test_logic.py`` (scale, over-range, mode change, reset);
        channel bench
    * - DR-4
@@ -75,15 +77,16 @@ its severity, the fix and what covers it in this project.
      - serious
      - Retiming on the falling edge, a direct path into the quantizer sum,
        the comparator resolves 10 uV within 40 ns at ss_cold, and every DAC
-       resistor is simulated as its chain of 63 units.
+       resistor is simulated as its chain of seven strips.
      - ``bench/comparator.sp`` (decision time at ss_cold); ``ip/dac.spice``
    * - DR-7
      - Random mismatch of a single-unit R_in moves the gain by 0.84%.
      - serious
-     - One 10 kOhm unit for every resistor: R_in is 8 by 8 units and each DAC
-       resistor 63 units. The common-centroid array is not drawn yet.
-     - ``ip/core.spice``, ``ip/dac.spice``; gain bench. The layout is listed
-       in ``signoff/pending``.
+     - One res_high_po strip (0.35 um by 81.9 um) for every resistor: R_in is
+       nine strips in parallel and each DAC resistor seven in series, all 116
+       in one two-dimensional common-centroid array with dummies.
+     - ``ip/core.spice``, ``ip/dac.spice``, ``layout/core.py``; gain bench on
+       the extracted core
    * - DR-8
      - A ladder fed from the constant-gm bias moves threefold over corners.
      - minor
@@ -110,6 +113,45 @@ its severity, the fix and what covers it in this project.
        moves the code by 10% while every row stays near zero.
      - serious
      - v_u for the conversion and gain rows holds R_in / R_e at the design
-       value of 1/63. Only the resistor unit, the plate and the switch
-       resistance come from the corner.
+       value of 1/63. Only the strip, the plate and the switch resistance come
+       from the corner. The drawn ratio is held by its own row on the
+       extracted core (DR-10).
      - ``wrachop/scale.py``; channel and gain benches
+   * - DR-9
+     - A circuit fault meant to move the model drops a strip from a DAC
+       resistor in the netlist alone, but every bench simulates the extracted
+       DAC, which still has seven strips, and elements 0 and 6 hold still in
+       the SNDR input range.
+     - serious
+     - The fault changes the P-side resistor of element 3 in ``ip/dac.spice``
+       and ``layout/core.py`` together, and its build draws and extracts the
+       core again.
+     - Not built yet: the real-number model and the sndr bench are missing,
+       and the fault stands in ``signoff/pending``.
+   * - DR-10
+     - The ratio of R_in to the DAC element resistor cannot be read at the
+       core's ports, which carry 0.4% to 0.6% of switch resistance, and a
+       bench that probes unlabelled inner nets fails under a layout fault.
+     - serious
+     - CP, CN, VGP, VGN and the AP and AN node of every element are labelled
+       in the top cell, and ``bench/ratio.sp`` reads the ratio from their
+       voltages with one element connected at a time.
+     - ``signoff/core.toml`` row ``ratio`` at every corner, clean and under
+       the planted fault ``tests/faults/short_rin_strips.patch``
+   * - DR-11
+     - The channel run cannot meet its first budget, fault runs were
+       undercounted, and the longest runs started last.
+     - serious
+     - Channel budget 18 minutes alone, total about 290 CPU-minutes, CI within
+       60 minutes; the locked rows begin with the channel's. The strips, a
+       32-clock lead-in and overload signs of equal length cut the runs.
+     - ``doc/benchmarks.rst``, from the whole CI run
+   * - DR-12
+     - A strip of nine units' body has one head pair, so v_u rises about 1%,
+       and the DAC draws about 1.1 uA of common-mode current through the
+       plate contacts, up to 3 uV of offset across the 5 Ohm allowed between
+       sense switches.
+     - minor
+     - v_u, C1 and the decimator scale follow the strip (8.897 mV at tt);
+       the offset budget carries the 3 uV.
+     - ``tests/test_scale.py``; offset bench at every corner with mismatch

@@ -185,6 +185,74 @@ The sign-off goal on the live weights named a figure that no row used, and
 a goal sees only the figures of rows, so the run failed with no figure. The
 check is now a row of the project's own configuration, ``weight_slips``.
 
+Resistor strips
+---------------
+
+With R_in and the DAC resistors built from the 81.9 um strip, R_in fell from
+10.02 kOhm (one unit) to 9.16 kOhm (nine strips in parallel) and K1 rose by
+8%, which would have moved the loop filter away from its match. C1 went from
+29.4 um to 30.6 um squares (3.78 pF a side), which keeps K1 at 2.5. The strip
+carries no voltage coefficient in the kit's model (82.449 kOhm at 10 mV,
+40 mV and 1 V), so the scale deck may measure it at 1 V.
+
+Core layout
+-----------
+
+The planted layout fault first drew the strips of one R_in 1 um shorter.
+LVS caught it, since it holds the merged resistor length to 1% although
+resistor bodies are said not to be compared, so the fault could not show the
+error that only a simulation of the extracted netlist finds. It now draws them
+0.5 um shorter (0.6% of R_in), which LVS passes and the ratio row fails at
+every corner.
+
+The ratio bench first held the plate nodes at 0.5 V. The A node of every open
+DAC element then sat near 0.49 V and leaked about 0.2 nA through its chain at
+ff_hot, which moved the ratio by 0.17%. The bench now drives the measured
+side's A node from VREFP with SP and SN at 0 V, so the open elements rest near
+0 V, and ff_hot reads 0.003%.
+
+ota1 was first drawn with fingers of w = 10 um. Twenty such fingers of a pfet
+at l = 2 um draw 100.3 uA where the schematic's single w = 200 um device
+draws 94.9 uA, because the kit's model carries narrow-width effects per
+finger, so the extracted ota1 drew 11 uA more than its schematic. The
+extracted core also held 267 transistors against 59 in its schematic, and a
+trial on a copy of its netlist with the parallel fingers merged ran 64 clocks
+of the whole modulator 16% faster under the same load, while dropping the
+1302 coupling capacitors under 1 fF saved nothing. ota1 is now drawn with
+fingers of 20 um (input pair and tail) and 50 um (output stage), with tap
+columns beside the long fingers for the latch-up rule. The extracted core
+holds 134 transistors, and the extracted ota1 draws 286.9 uA against 285.0 uA
+in its schematic at tt.
+
+Overload bench
+--------------
+
+The margin to full code was first measured with par() of the two outer ladder
+taps inside a .meas. ngspice makes a hidden source for par(), and with a
+.save list its vector is not kept, so the measure failed after the whole run.
+The two taps are now averaged by measures of their own.
+
+Channel reading error
+---------------------
+
+The channel read +0.44% of full scale at tt, where the front-end gain error
+was 0.24%. A run at +15 mV and one at -15 mV at tt on the schematic with the
+strips (outside CI) read +0.46% and -0.45%, so the error is gain and not
+offset. Splitting the code over the spin with V' = V1 + V(VGP) - V(VGN)
+logged at every clock gave three parts at +15 mV: the demodulated levels
+(what the code reads) 15038 uV, the charge balance on C1 15009 uV, and the
+Hall EMF 14968 uV. The charge balance is 0.27% above the EMF, which is the
+front end's own gain error. The remaining 0.19% is the loop's tracking term,
+the sum of the sine weights times the clock-by-clock change of V' over K1
+(-29 uV at +15 mV and +28 uV at -15 mV). The feed-forward loop must move V2
+by an amount proportional to the input at every chop reversal, so V1 makes an
+excursion of the same sign relative to the chop after every step edge, where
+the sine weight changes fastest. The term is a property of the loop and not a
+circuit error. Feeding the chopped input forward into the quantizer sum, so
+that V2 carries no chopped signal, or a fixed correction of the decimator's
+scale would remove it, and neither is built yet. The goal of 0.25% of full
+scale at tt is not reached.
+
 Simulator
 ---------
 

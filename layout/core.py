@@ -140,6 +140,17 @@ def tap_strip(sk, x1, x2, y, kind, net, ends, direction="down"):
         sk.terminal(x, net, direction, y - 0.35 if direction == "down" else y - 0.06)
 
 
+def tap_column(sk, x1, x2, y1, y2, kind):
+    # upright tap bar between two tap strips, its li joined to theirs
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    sk.rect("tap", x1, y1, x2, y2)
+    sk.rect(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    xc = nm((x1 + x2) / 2) / 1000
+    for y in spread(y1 + 0.53, y2 - 0.53, 0.17, 0.34):
+        sk.rect("licon", xc - 0.085, y, xc + 0.085, y + 0.17)
+    sk.rect("li", xc - 0.085, y1 + 0.12, xc + 0.085, y2 - 0.12)
+
+
 def via1(sk, x, y):
     sk.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -187,14 +198,17 @@ def mos(sk, x0, y0, kind, w, l, fingers, lvt=False, body=None, gap=0.42):
         bottom, _ = contact_column(sk, xc, y0, y0 + w)
         sk.terminal(xc, net, "down", bottom)
 
-    tap_strip(sk, x0 - 0.9, x + 0.9, y0 - 0.6, "ptap" if kind == "nfet" else "ntap",
-              body, [x0 - 0.6, x + 0.6])
+    tap = "ptap" if kind == "nfet" else "ntap"
+    tap_strip(sk, x0 - 0.9, x + 0.9, y0 - 0.6, tap, body, [x0 - 0.6, x + 0.6])
     top = y0 + w + 0.18
     if w > 12:
         # a second tap above the gate heads keeps every diffusion within 15 um of a tap (LU.2)
-        tap_strip(sk, x0 - 0.9, x + 0.9, y0 + w + 1.16, "ptap" if kind == "nfet" else "ntap",
-                  body, [x0 - 0.6, x + 0.6], "up")
+        tap_strip(sk, x0 - 0.9, x + 0.9, y0 + w + 1.16, tap, body, [x0 - 0.6, x + 0.6], "up")
         top = y0 + w + 1.34
+    if w > 28:
+        # the middle of a finger this long is out of reach of both strips, so taps run up the sides
+        for x1 in (x0 - 0.9, x + 0.49):
+            tap_column(sk, x1, x1 + 0.41, y0 - 1.01, y0 + w + 1.16, tap)
     if kind == "pfet":
         sk.rect("nwell", x0 - 1.08, y0 - 1.19, x + 1.08, top)
     return x
@@ -727,15 +741,24 @@ def bounds(sk):
             max(s[3] for s in sk.shapes) / 1000, max(s[4] for s in sk.shapes) / 1000)
 
 
-def place_rows(rows, x_start, island_gap=1.5, margin=0.8, y_start=0.0):
-    # islands side by side in rows, with a channel of met2 tracks under, between and over the rows
+def place_rows(rows, x_start, spans=None, island_gap=1.5, margin=0.8, y_start=0.0):
+    # islands side by side in rows, with a channel of met2 tracks under, between and over the rows;
+    # spans[k] are tall islands that stand right of rows k and k + 1 and reach over both
+    spans = spans or {}
+    right = {}
+    for index, tall in spans.items():
+        widths = [sum(bounds(island)[2] - bounds(island)[0] + island_gap for island in rows[k])
+                  for k in (index, index + 1)]
+        right[index] = x_start + max(widths)
     placed, tracks = [], []
+    rising = {}
     y = y_start
-    below = []
+    standing = []
     for index, row in enumerate(rows + [None]):
-        above = [] if row is None else [t for island in row for t in island.terminals if t["dir"] == "down"]
+        tall = spans.get(index, []) if row is not None else []
+        above = [t for island in (row or []) + tall for t in island.terminals if t["dir"] == "down"]
         # strips from below end on the lower tracks, strips from above on the upper ones
-        up = sorted({t["net"] for t in below if t["dir"] == "up"})
+        up = sorted({t["net"] for t in rising.get(index, [])})
         down = sorted({t["net"] for t in above})
         order = [("up", net) for net in up] + [("down", net) for net in down]
         channel = {key: y + margin + k * TRACK_PITCH for k, key in enumerate(order)}
@@ -743,27 +766,32 @@ def place_rows(rows, x_start, island_gap=1.5, margin=0.8, y_start=0.0):
         y += 2 * margin + max(0, len(order) - 1) * TRACK_PITCH
         if row is None:
             break
-        bottom = min(bounds(island)[1] for island in row)
+        bottom = min(bounds(island)[1] for island in row + tall)
         baseline = y - bottom
-        x = x_start
         current = []
-        for island in row:
-            left = bounds(island)[0]
-            shifted = moved(island, x - left, baseline)
-            current.append(shifted)
-            x = bounds(shifted)[2] + island_gap
+        for group, x in ((row, x_start), (tall, right.get(index))):
+            for island in group:
+                left = bounds(island)[0]
+                shifted = moved(island, x - left, baseline)
+                reach = 2 if group is tall else 1
+                for t in shifted.terminals:
+                    t["channel"] = index if t["dir"] == "down" else index + reach
+                    if t["dir"] == "up":
+                        rising.setdefault(index + reach, []).append(t)
+                current.append(shifted)
+                x = bounds(shifted)[2] + island_gap
         placed.append(current)
-        y = max(bounds(island)[3] for island in current)
-        below = [t for island in current for t in island.terminals]
+        y = max(bounds(island)[3] for island in current[:len(row)] + standing)
+        standing = current[len(row):]
     return placed, tracks, y
 
 
 def connect_terminals(sk, placed, tracks):
     reach = {}
-    for index, row in enumerate(placed):
+    for row in placed:
         for island in row:
             for t in island.terminals:
-                number = index if t["dir"] == "down" else index + 1
+                number = t["channel"]
                 ty = tracks[number][(t["dir"], t["net"])]
                 reach.setdefault((number, t["dir"], t["net"]), []).append(t["x"])
                 if t["dir"] == "down":
@@ -806,11 +834,11 @@ def island(draw, *args, **kwargs):
     return sk
 
 
-def assemble(layout, name, rows, caps, pins, supplies, extra_wells=()):
+def assemble(layout, name, rows, caps, pins, supplies, extra_wells=(), spans=None):
     cell = layout.create_cell(name)
     sk = Sketch()
     rail = 2.4
-    placed, tracks, top = place_rows(rows, 2.0, y_start=rail + 0.6)
+    placed, tracks, top = place_rows(rows, 2.0, spans, y_start=rail + 0.6)
     x_end = max(bounds(island)[2] for row in placed for island in row) + 0.5
     for row in placed:
         for piece in row:
@@ -910,37 +938,39 @@ def draw_ota1(layout):
             island(res_high_po_vertical, 1.41, 2, "d1n", "zn"),
             island(res_high_po_vertical, 0.35, 9.1, "cms", "cmg")]
 
-    drivers = pairs("ABBA", 5, "VSSA", {"A": "d1p", "B": "d1n"}, {"A": "s6p", "B": "s6n"})
-    cascode_p = pairs("A", 10, "s6p", "ncas", {"A": "OUTP"})
-    cascode_n = pairs("A", 10, "s6n", "ncas", {"A": "OUTN"})
-    row3 = [island(mos, "nfet", 10, 1, drivers, body="VSSA"),
-            island(mos, "nfet", 10, 0.5, cascode_p, lvt=True, body="VSSA"),
-            island(mos, "nfet", 10, 0.5, cascode_n, lvt=True, body="VSSA"),
-            island(res_stack, 0.35, 501.6 / 8, 8, "OUTP", "cms", "OUTN")]
-
-    quad_a = pairs("A", 6, "tail", "INP", {"A": "d1p"}) + pairs("A", 6, "tail", "INN", {"A": "d1n"})
-    quad_b = pairs("A", 6, "tail", "INN", {"A": "d1n"}) + pairs("A", 6, "tail", "INP", {"A": "d1p"})
-    tail = [("pbl", "pbl", "VDDA")] + pairs("A", 12, "VDDA", "pbl", {"A": "tail"}) + [("VDDA", "pbl", "pbl")]
+    quad_a = pairs("A", 3, "tail", "INP", {"A": "d1p"}) + pairs("A", 3, "tail", "INN", {"A": "d1n"})
+    quad_b = pairs("A", 3, "tail", "INN", {"A": "d1n"}) + pairs("A", 3, "tail", "INP", {"A": "d1p"})
+    half = pairs("A", 3, "VDDA", "pbl", {"A": "tail"})
+    tail = half + [("VDDA", "pbl", "pbl")] + half
     amplifier = (pairs("A", 1, "VDDA", "dc1", {"A": "dc1"}) + pairs("A", 2, "VDDA", "dc2", {"A": "ncm"})
                  + pairs("A", 1, "VDDA", "dc2", {"A": "dc2"}))
-    row4 = [island(mos, "pfet", 10, 2, [dummy_tail] + quad_a + [dummy_tail], body="tail"),
-            island(mos, "pfet", 10, 2, tail, lvt=True, body="VDDA"),
-            island(mos, "pfet", 2.5, 1, amplifier, lvt=True, body="VDDA")]
+    references = [("pbh", "pbh", "VDDA"), ("VDDA", "pbh", "ncas")]
+    row3 = [island(mos, "pfet", 20, 2, [dummy_tail] + quad_a + [dummy_tail], body="tail"),
+            island(mos, "pfet", 20, 2, tail, lvt=True, body="VDDA"),
+            island(mos, "pfet", 2.5, 1, amplifier, lvt=True, body="VDDA"),
+            island(mos, "pfet", 10, 2, references, body="VDDA")]
+    row4 = [island(mos, "pfet", 20, 2, [dummy_tail] + quad_b + [dummy_tail], body="tail"),
+            island(res_stack, 0.35, 501.6 / 8, 8, "OUTP", "cms", "OUTN")]
 
-    outputs = ([("pbh", "pbh", "VDDA")] + pairs("ABBA", 5, "VDDA", "pbh", {"A": "OUTP", "B": "OUTN"})
-               + [("ncas", "pbh", "VDDA")])
-    row5 = [island(mos, "pfet", 10, 2, [dummy_tail] + quad_b + [dummy_tail], body="tail"),
-            island(mos, "pfet", 10, 2, outputs, body="VDDA")]
+    # the output stage stands beside the pair rows, its fingers as long as both rows
+    drivers = pairs("ABBA", 1, "VSSA", {"A": "d1p", "B": "d1n"}, {"A": "s6p", "B": "s6n"})
+    cascode_p = pairs("A", 2, "s6p", "ncas", {"A": "OUTP"})
+    cascode_n = pairs("A", 2, "s6n", "ncas", {"A": "OUTN"})
+    outputs = pairs("ABBA", 1, "VDDA", "pbh", {"A": "OUTP", "B": "OUTN"})
+    stage = [island(mos, "nfet", 50, 1, drivers, body="VSSA"),
+             island(mos, "nfet", 50, 0.5, cascode_p, lvt=True, body="VSSA"),
+             island(mos, "nfet", 50, 0.5, cascode_n, lvt=True, body="VSSA"),
+             island(mos, "pfet", 50, 2, outputs, body="VDDA")]
 
     def pair_well(sk, placed):
-        lower, upper = bounds(placed[3][0]), bounds(placed[4][0])
+        lower, upper = bounds(placed[2][0]), bounds(placed[3][0])
         sk.rect("nwell", lower[0], lower[1] + 0.01, lower[2], upper[1] + 0.01)
 
     caps = [("zp", "OUTP", 35, 35), ("zn", "OUTN", 35, 35),
             ("OUTP", "cms", 6.92, 6.92), ("OUTN", "cms", 6.92, 6.92)]
     pins = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS"]
-    cell, size, pin_y = assemble(layout, "ota1", [row1, row2, row3, row4, row5], caps, pins,
-                                 ("VSSA", "VDDA"), [pair_well])
+    cell, size, pin_y = assemble(layout, "ota1", [row1, row2, row3, row4], caps, pins,
+                                 ("VSSA", "VDDA"), [pair_well], {2: stage})
     return cell
 
 
