@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from wrachop import decks, logic, ngspice
 
 HEADER = """# THERM words and demodulator weights of the lead-in and one spin, written by
-# bench/record.py (make record-codes) from the whole channel on transistors at {corner},
+# bench/record.py (make record-codes) from the whole channel on transistors, the core
+# extracted, at {corner},
 # field {field:g} V, plate offset sign +1. One line a word: count, THERM, weight.
 """
 
