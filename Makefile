@@ -5,9 +5,9 @@ PYTHON ?= python3
 # the layout script needs the klayout module
 PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 comparator
+BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches
 
-.PHONY: all check test signoff $(BENCHES) record-codes datasheet rtl layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch crossings datasheet rtl layout layout-png clean
 
 all: rtl layout test
 
@@ -22,17 +22,26 @@ signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-$(BENCHES):
+# the benches that hold the core simulate it extracted, so they need the drawing
+$(BENCHES): layout
 	$(SIM) $@ --corner $(CORNER)
 
 # the codes of the front-end benches, from the whole channel at the typical corner
-record-codes:
+record-codes: layout
 	$(SIM) record --corner tt
 
-datasheet:
-	for corner in tt ss_cold ff_hot; do \
-		$(SIM) ota1 --corner $$corner && $(SIM) comparator --corner $$corner || exit 1; \
-	done
+# overload with four mismatch samples at each corner, run once outside CI for the datasheet
+overload-mismatch: layout
+	signoff sim bench/mismatch.toml overload -j 4 --out build/signoff/mismatch
+
+# each block's short bench at the crossings of the supply, temperature and passive ranges
+# that the signed-off corners leave out, run once outside CI (about 25 minutes)
+crossings: layout
+	signoff sim bench/crossings.toml ota1 loop1 loop2 ota2 startup comparator quantizer noise switches \
+		--corner ss_hot,ff_hot_lowv,ff_cold_highv,tt_rhigh,tt_rlow -j 2 --out build/signoff/crossings
+
+datasheet: layout
+	signoff sim $(CONFIG) ota1 ota2 comparator quantizer switches --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/datasheet
 
 rtl:
 	mkdir -p build/rtl

@@ -29,26 +29,26 @@ einn inn icm acs 0 -0.5
 xota vdd1 0 inp inn op1 on1 vcm ib1 ota1
 
 * c1 into copies of the virtual-ground networks, which the ota does not drive here
-xc1p op1 xn sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
-xc1n on1 xp sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
-xrinp xp xps 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
-xrinn xn xns 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
+xc1p op1 xn sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
+xc1n on1 xp sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
+xrinp xp xps 0 sky130_fd_pr__res_high_po w=3.15 l=81.9
+xrinn xn xns 0 sky130_fd_pr__res_high_po w=3.15 l=81.9
 rsp xps icm 1.2k
 rsn xns icm 1.2k
-xdp0 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp1 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp2 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp3 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp4 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp5 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdp6 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn0 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn1 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn2 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn3 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn4 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn5 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
-xdn6 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=633.3
+xdp0 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp1 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp2 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp3 vrefn xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp4 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp5 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdp6 vrefp xp 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn0 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn1 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn2 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn3 vrefp xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn4 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn5 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
+xdn6 vrefn xn 0 sky130_fd_pr__res_high_po w=0.35 l=573.3
 cwop op1 0 30f
 cwon on1 0 30f
 

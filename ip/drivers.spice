@@ -71,8 +71,8 @@ xna Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xnb Y B VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends drivers_nor2
 
-* poly and mim set the gap, so it moves with r and c only, not with the
-* transistors; about 3 ns at tt, 2 to 5 ns over corners
+* poly and mim set most of the gap; about 3 ns at tt, 2.2 to 4.95 ns over corners
+* and crossings, the slow transistors adding about 1 ns at ss_cold
 .subckt drivers_delay VDDA VSSA A Y
 xp1 ab A VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 ab A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
