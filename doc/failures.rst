@@ -224,6 +224,18 @@ columns beside the long fingers for the latch-up rule. The extracted core
 holds 134 transistors, and the extracted ota1 draws 286.9 uA against 285.0 uA
 in its schematic at tt.
 
+Crossed corners
+---------------
+
+The switchbox was sized at ss_cold, but slow transistors at 125 C and 1.62 V
+conduct less. The plate's temperature coefficient lifts the bias contact from
+0.39 V to 0.51 V there while the mobility falls, and the bias-in switch read
+107 Ohm against its budget of 100 Ohm (55.5 Ohm at ss_cold). It is now
+w = 30 um (84 Ohm there) and the bias-out switch w = 16 um (73 Ohm), and the
+crossing is held by rows of the project's own configuration at ss_cold with
+the temperature at 125 C. The sense and chopper switches read 96 Ohm there,
+within their budget.
+
 Overload bench
 --------------
 
