@@ -1,4 +1,4 @@
-from wrachop import decks, logic, ngspice, scale
+from wrachop import decks, logic, ngspice, scale, strips
 
 FIELD = 15e-3
 
@@ -18,6 +18,8 @@ def probes(start, stop):
 def main():
     where = ngspice.corner()
     folder = where.folder
+    # kind models does not say which netlist a command bench ran, so the bench checks its core
+    print(f"core_strips = {strips.extracted(where.netlist.read_text())}")
     vvp = logic.build_cosim(folder)
     start = decks.spin_start()
     stop = start + decks.SPIN * decks.CLOCK

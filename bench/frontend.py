@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from wrachop import decks, frontend, logic, ngspice, scale, therm
+from wrachop import decks, frontend, logic, ngspice, scale, strips, therm
 
 DRIFT_LIMIT = 10e-3
 DRIFT_WINDOW = 32
@@ -223,6 +223,8 @@ def main():
     where = ngspice.corner()
     if sys.argv[1:] not in (["offset"], ["gain"]):
         raise ngspice.SimulationError("give offset or gain")
+    # kind models does not say which netlist a command bench ran, so the bench checks its core
+    print(f"core_strips = {strips.extracted(where.netlist.read_text())}")
     unit = scale.unit_scale(where, where.folder)
     dc = dc_input(where, "dc")
     print(f"dc_input_mv = {dc * 1e3:.4f}")

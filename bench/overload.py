@@ -1,4 +1,4 @@
-from wrachop import decks, logic, ngspice, therm
+from wrachop import decks, logic, ngspice, strips, therm
 
 FIELD = 15e-3
 NODES = ("v1p", "v1n", "v2p", "v2n")
@@ -53,6 +53,8 @@ def run(where, sign):
 
 def main():
     where = ngspice.corner()
+    # kind models does not say which netlist a command bench ran, so the bench checks its core
+    print(f"core_strips = {strips.extracted(where.netlist.read_text())}")
     for headroom, high, low, margin in [run(where, sign) for sign in (1, -1)]:
         print(f"headroom_mv = {headroom * 1e3:.2f}")
         print(f"code_high = {high}")

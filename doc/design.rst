@@ -14,7 +14,9 @@ Timing
 The clock is 10.24 MHz (T = 97.65625 ns). A switchbox step lasts 256 clocks
 and the chopper reverses at every step, so the Hall signal reaches the
 modulator as a 20 kHz square wave while the plate offset sits at DC. Four
-steps make one spin and one output code.
+steps make one spin and one output code. Reset sets the count 32 clocks
+before the end of phase 3, so the first spin starts after a lead-in of 32
+clocks in phase 3.
 
 =================================  ==========================================
 Edge                               Action
@@ -40,13 +42,13 @@ quantizer input is named.
 =====================================  =====================================
 Quantity                               Value
 =====================================  =====================================
-resistor unit                          res_high_po, w = 0.35 um, l = 9.1 um,
-                                       10.0 kOhm at tt and 27 C
-R_in                                   8 by 8 units, one unit in value
-DAC element resistor R_e               63 units in series, 631 kOhm
+resistor strip                         res_high_po, w = 0.35 um,
+                                       l = 81.9 um, 82.45 kOhm at tt and 27 C
+R_in                                   9 strips in parallel, 9.16 kOhm
+DAC element resistor R_e               7 strips in series, 577 kOhm
 R_total                                2 R_in + R_plate + 2 (Ron,switchbox +
-                                       Ron,chopper), about 22.3 kOhm at tt
-DAC unit v_u                           0.25 V x R_total / R_e, about 8.85 mV
+                                       Ron,chopper), about 20.6 kOhm at tt
+DAC unit v_u                           0.25 V x R_total / R_e, 8.897 mV
                                        at tt
 DAC level                              (2n - 7) v_u for n elements high
 quantizer thresholds                   (j - 4) x 8 mV differential at the
@@ -83,7 +85,7 @@ and K2 = T / (R2 C2).
 =====================================  =====================================
 Element                                Value
 =====================================  =====================================
-first integrator, K1 = 2.5             C1 = 3.5 pF on each side
+first integrator, K1 = 2.5             C1 = 3.78 pF on each side
 second integrator, K2 = 0.2            R2 = 160 kOhm, C2 = 3.05 pF
 V1 to quantizer input, g1 = 0.241/K1   0.0964 differential
 V2 to quantizer input, g2 = 0.0434     0.0868 differential
@@ -134,6 +136,29 @@ first integrator sit near 0.2 V and every switch in the switchbox, chopper and
 DAC is an NMOS device with at least 1 V of gate drive at 1.62 V. VCM is
 VDDA / 2 from the bias block. Both integrator outputs, the quantizer sum node
 and the ladder taps sit at VCM.
+
+Core layout
+-----------
+
+The core (chopper, both R_in, ota1, C1 and the DAC) is drawn by
+``layout/core.py`` in 385 um by 297 um (``make layout``, ``make layout-png``
+for doc/core_layout.png). The 116 strips of R_in and the DAC lie in one array
+of 240 strips, two live columns of 58 rows with a dummy column on each side
+and a dummy row at top and bottom, all strips of one orientation. Every
+resistor takes point-symmetric pairs of rows, and its odd strip lies in the
+eight middle rows, so each centroid is within half a row of the array's
+centre. The series joins of the DAC chains and the buses run in met1 to met3
+beside and under the array. C1 is four MIM capacitors in one column in the
+order P N N P, top plates on VGP and VGN. The chopper is one row of four equal
+devices and the DAC switches one row of 28. ota1 has its input pair as a
+cross-quad in one n-well with dummies at the ends, and its loads and mirrors
+interdigitated with equal orientation, in fingers of 20 um (pair and tail)
+and 50 um (output stage). Every port and the inner nets CP, CN, VGP, VGN and
+the AP and AN node of each DAC element are labelled in the top cell.
+
+The extracted core adds about 170 fF of met4 over met3 across each half of C1
+(4.5% of C1, which lowers K1 by the same share), about 360 fF on each virtual
+ground and 530 fF on each integrator output.
 
 Ports of the blocks
 -------------------

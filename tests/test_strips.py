@@ -1,6 +1,6 @@
 import pytest
 
-from wrachop.strips import StripError, core_strips, group, silent
+from wrachop.strips import StripError, core_strips, extracted, group, silent
 
 MODEL = "VSSA sky130_fd_pr__res_high_po_0p35 l=81.9"
 
@@ -60,3 +60,16 @@ def test_silent_strips():
 def test_silent_needs_every_figure():
     with pytest.raises(StripError):
         silent({"x1": 1e-9}, ["x1", "x5"])
+
+
+def test_extracted_core_counts_its_strips():
+    assert extracted(netlist()) == 116
+
+
+def test_schematic_core_is_not_taken_for_extracted():
+    schematic = "\n".join([".subckt core VDDA VSSA SP SN", "xrinp CP VGP VSSA core_rin",
+                            "xdac VSSA VREFP VREFN VGP VGN dac", ".ends core",
+                            ".subckt core_rin A B VSSA"] + [f"xs{k} A B VSSA sky130_fd_pr__res_high_po w=0.35 l=81.9" for k in range(9)]
+                           + [".ends core_rin"])
+    with pytest.raises(StripError):
+        extracted(schematic)

@@ -60,3 +60,9 @@ def silent(contributions, names):
     if missing:
         raise StripError(f"no noise figure for {', '.join(missing[:5])}")
     return [name for name in names if not contributions[name] > 0]
+
+
+def extracted(netlist):
+    """The count of resistor strips in the core, which must be the flat netlist extracted from
+    its layout: the schematic's core holds the DAC as subcircuits, so its chains cannot be walked."""
+    return sum(len(members) for members in group(core_strips(netlist)).values())
