@@ -1,80 +1,78 @@
 Bench run times
 ===============
 
-Times are wall-clock minutes of one bench at one corner on the schematic,
-with every ngspice run on one thread, measured with `signoff sim` while
-other simulations shared the 8 cores of the machine. The offset time is the
-median of the eight mismatch samples at tt (`signoff sim
-signoff/wrachop.toml offset --samples 8`), which ran eight at once. A
-command bench that runs several simulations at once (overload, gain,
-record) uses one core for each.
+The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
+then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
+Its run in a fresh clone of commit ea12f2d, with an empty HOME and nothing
+else on the machine, took 45.9 minutes of wall time and 316 CPU-minutes on 8
+cores. The first cut took 101 minutes and 607 CPU-minutes. signoff runs as
+many simulations at once as there are cores, and every bench runs one
+ngspice at a time, so each run below shared the machine with seven others
+for most of its time. Times are wall-clock minutes of each run, from the
+first to the last file in its run folder.
 
-=============  ========  ==========  ==========================================
-Bench          Corner    Minutes     Simulations
-=============  ========  ==========  ==========================================
-channel        tt        29.2        whole modulator, 1,280 clocks, logic in
-                                     co-simulation
-channel        ss_cold   30.2        as above
-channel        ff_hot    30.2        as above
-overload       tt        35.5        two signs at once, 512 and 768 clocks;
-                                     in the CI run below
-offset         tt        10.2        front end, two passes of 1,280 clocks;
-                                     15.2 where a third pass runs
-gain           tt        9.9         two fields at once, two passes each
-noise          tt        0.1         operating-point searches and .noise
-loop1, loop2   tt        0.1         AC
-startup        tt        0.1         two supply ramps
-ota1           tt        0.1         AC, datasheet only
-comparator     tt        0.2         transient, datasheet only
-record         tt        28.1        three fields at once, 1,280 clocks each
-=============  ========  ==========  ==========================================
+================  =====  ====================  ==================  ==========
+Bench             Runs   Minutes a run          CPU-minutes, all    Plan alone
+================  =====  ====================  ==================  ==========
+channel           3      27.0 to 32.0           about 87            18 a run
+overload          3      16.6 to 19.1           about 52            6 a sign
+offset            24     4.0 to 8.6, median     about 146           4 a run
+                         6.1
+gain              3      9.0 to 9.4             about 27            4 a field
+switches          4      0.7 to 0.9             about 3
+noise, loop1,     15     under 0.2 each         about 1
+loop2, startup
+core.toml         1      1.0 (DRC 16 s, LVS     1
+                         6 s, ratio 16 s,
+                         fault 17 s)
+bias fault        6      under 0.1 each         under 1
+================  =====  ====================  ==================  ==========
 
-The channel bench needs 30 minutes on one thread, three times its budget of
-10 minutes. The whole modulator holds about 630 transistors and 1,300
-resistor units, and each clock takes about 70 time points at 4 to 5 Newton
-iterations each. The following was tried on a run of 6 us:
+The channel runs start first and set the floor of the wall time, and the
+offset runs fill the cores around them. With every core busy a run was about
+1.4 times slower than alone (80.7 s against 57.6 s for the same 64 clocks of
+the modulator), so the channel comes to about 21 minutes alone against its
+budget of 18, the offset to about 4.4 against 4 and the overload to about 6
+a sign against 6. The channel and the offset still miss their budgets by
+about 15% and 10%.
 
-* ngspice cuts the truncation tolerance to 1 wherever XSPICE devices are
-  present, and the logic's bridges are such devices. The option xtrtol = 7
-  restores it and halves the time points (kept).
-* KLU in place of the sparse solver saves about 10% (kept; no noise analysis
-  runs in these benches).
-* A looser reltol (2e-3 and 5e-3) with abstol = 1e-10 and vntol = 1e-5 saved
-  8% to 30% but changed the decisions of the quantizer from clock to clock
-  (not kept).
-* A maximum step of 10 or 20 ns in place of 5 ns made no difference, since
-  the steps between clock edges are set by the truncation error.
-* A clock with smooth tanh edges and no breakpoints halved the time points
-  but made the comparators and flip-flops misbehave (not kept).
-* Lumping each DAC resistor into one device cut the cost of an iteration by
-  25%, but the unit chains must stay so that their delay and mismatch show
-  (not kept).
+What cut the time
+-----------------
 
-In batch mode ngspice runs a deck's analysis a second time after a control
-block unless the block ends in quit, which had doubled the overload and
-front-end runs. Every control block that runs an analysis now quits.
+* The resistor strips. R_in and the DAC resistors went from about 1,100
+  units of 10 kOhm to 116 strips, and the DAC chains from 868 inner nodes to
+  84. A front-end pass of 1,280 clocks on the schematic fell to 39 s on one
+  core, from about five minutes in the first cut's run.
+* A lead-in of 32 clocks after reset in place of a whole step of 256, which
+  takes 17.5% of the clocks from every whole-channel run.
+* Overload signs of equal length. The negative plate offset is run with the
+  field of the same sign, so its extreme step is also the first step of the
+  spin, entered from the opposite chop state. Each sign runs 292 clocks in
+  place of 516 and 772, and the two run in turn on one core.
+* The gain bench runs its two fields in turn, so no bench starts two
+  ngspice at once.
+* ota1 drawn with fingers of 20 um and 50 um in place of 10 um. The
+  extracted core holds 134 transistors in place of 267.
 
-The whole of CI runs every bench at every corner its rows name, 24 offset
-runs among them. Its run on commit 8c00a89 (`.ci/run` in a fresh clone with
-an empty HOME) took 101 minutes of wall time and 607 CPU-minutes, against a
-budget of 30 minutes. With all 8 cores busy each run was slower than alone:
+The profile of a whole-modulator run (ngspice's rusage, 64 clocks from
+reset at tt) shows about 74 time points a clock at 4.4 Newton iterations
+each, with 70% of the time spent loading the devices. The following was
+tried and not kept:
 
-=============  ==========================  ==========================================
-Bench          Minutes in that run          Runs
-=============  ==========================  ==========================================
-offset         9.0 to 20.3, median 10.9    24 (8 samples at each corner)
-overload       35.5 to 39.8                3, two threads each
-gain           14.2 to 17.0                3, two threads each
-channel        50.2 to 55.0                3
-noise, AC,     under 0.5 each              3 to 6 each
-startup
-=============  ==========================  ==========================================
+* Device bypass (``.options bypass=1``) cut the load time by 18% and a run by
+  13%, but it changed the quantizer's decisions near a threshold within 64
+  clocks, and the benches meet their budgets without it.
+* Gear integration and a tighter charge tolerance took 49% and 78% more
+  time points.
+* Dropping the 1302 coupling capacitors under 1 fF from the extracted core
+  saved nothing.
 
-signoff started the offset runs first and the channel runs only after 38
-minutes, once the first waves of offset runs had ended, so the longest runs
-came last. The CPU time alone, 607 minutes on 8 cores, is 76 minutes, so the
-budget cannot be met by ordering: the offset runs (about 260 CPU-minutes),
-the overload and gain runs (at most about 320, their wall time on two
-threads) and the channel runs (about 155) would each have to become two to
-five times shorter. Nothing of that is done yet; shorter front-end passes and a
-channel run with fewer time points are the first candidates.
+Still to fit
+------------
+
+The model's sndr runs, the logic bench and the flow, and the two faults
+that belong to them are not built yet. The plan gives them about 60
+CPU-minutes, which would bring the sign-off to about 375 CPU-minutes and,
+at the same packing, to about 55 minutes on 8 cores, inside the 60 minutes
+planned but above the aim of 45. On a machine of two cores the sign-off
+would take about two and a half hours and miss the 120 minutes of CI.

@@ -3,10 +3,12 @@ Datasheet
 
 The channel converts the Hall voltage of a spinning-current plate biased at
 200 uA into a 16-bit code at 10 kS/s. Full scale is +-15 mV at the plate
-contacts, which gives +-16384 at the typical corner. Every figure below
-comes from the schematic, with estimated wire loads, and names the bench
-that made it. None comes from an extracted layout yet, because nothing is
-drawn.
+contacts, which gives +-16384 at the typical corner. The core (chopper,
+R_in, ota1, C1 and the DAC) is drawn, and every figure marked extracted comes
+from a bench that simulates its extracted netlist together with the other
+blocks as schematics with estimated wire loads. Figures marked schematic
+come from the blocks' schematics alone. Each figure names the run that made
+it. No figure comes from the real-number model, which is not built yet.
 
 Operating conditions
 --------------------
@@ -25,71 +27,113 @@ Channel
 -------
 
 Reading error at full scale is the distance between CODE and the code that
-v_u at the corner predicts for the plate's Hall voltage, in percent of
-16384 (channel bench, whole channel on transistors with the logic in
-co-simulation, in the sign-off run of `.ci/run` on commit 8c00a89).
+v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
+(channel bench, whole channel on transistors with the logic in
+co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
+ea12f2d).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-CODE at +15 mV            16422    16640     15886
-expected CODE             16350    16544     15860
-reading error (% FS)      0.44     0.58      0.16
-v_u (mV)                  8.815    8.712     9.083
-VDDA current (mA)         0.573    0.407     0.861
+CODE at +15 mV            16430    16661     15857
+expected CODE             16351    16559     15827
+reading error (% FS)      0.485    0.623     0.181
+v_u (mV)                  8.897    8.786     9.187
+VDDA current (mA)         0.575    0.409     0.864
+V1 peak (mV)              157      148       186
+V2 peak (mV)              212      197       241
 ========================  =======  ========  ========
+
+The reading error is the front end's gain error (below) plus the loop's
+tracking term, 0.13% to 0.28%, which doc/failures.rst explains.
 
 Front end
 ---------
 
-The front end (plate, switchbox, chopper and core) is driven by codes
-recorded from the whole channel at tt (`make record-codes`), and reads its
-input from the charge on C1 weighted by the demodulator's weights (offset
-and gain benches).
+The front end (plate, switchbox, chopper and the extracted core) is driven by
+codes recorded from the whole channel at tt (``make record-codes``), and reads
+its input from the charge on C1 weighted by the demodulator's weights
+(offset and gain benches, in the same sign-off run).
 
-========================  ===========  ===========  ===========
-Figure                    tt           ss_cold      ff_hot
-========================  ===========  ===========  ===========
-residual offset (uV)      0.3 to 4.5   0.1 to 6.1   0.05 to 5.2
-gain error (%)            0.24         0.31         0.00
-gain error, mismatch (%)  0.08-0.18    0.14-0.24    0.07-0.18
-========================  ===========  ===========  ===========
+==============================  ============  ============  ============
+Figure                          tt            ss_cold       ff_hot
+==============================  ============  ============  ============
+residual offset, 8 samples      -4.87 to      -4.85 to      -5.80 to
+(uV)                            +3.25         +5.73         +1.91
+gain error (%)                  0.274         0.339         0.048
+==============================  ============  ============  ============
 
-The offset is the range of eight mismatch samples at each corner (`signoff
-sim signoff/wrachop.toml offset --samples 8`, the samples of `signoff run`);
-the largest, 6.1 uV at ss_cold, meets the 20 uV row but not the 5 uV stretch
-target, which two of the 24 samples miss. The gain error is from `signoff sim
-signoff/wrachop.toml gain`, and the mismatch gain errors come from an earlier
-run of two samples (`--samples 2`). The offset stays small in the schematic because
-the switches of each pair are alike, so what remains comes from their
-mismatch and from that of R_in. The parasitics of the drawn core will add to
-it.
+The largest offset, 5.80 uV at ff_hot, meets the 20 uV row. The 5 uV stretch
+target is missed by two of the 24 samples (5.73 uV at ss_cold and 5.80 uV at
+ff_hot).
+
+Core layout
+-----------
+
+.. image:: core_layout.png
+
+The drawn core is 385 um by 297 um (114,508 um2). In ``signoff run
+signoff/core.toml`` (same run) it has no DRC error in the KLayout deck or in
+Magic's full rules, its LVS matches (188 devices and 26 ports), and its
+extracted netlist carries 3,821 fF of wiring. R_in against the DAC element
+resistor, read from the labelled inner nets, is within 0.00006% of 1/63 at
+tt, 0.00001% at ss_cold and 0.0027% at ff_hot, against 0.1%. With the strips
+of one R_in drawn 0.5 um short it reads 0.60%.
 
 First integrator
 ----------------
 
-The open-loop DC gain of ota1 with its integrator load (`make ota1
-CORNER=...`, ota1 bench):
+The open-loop gain of ota1 with its integrator load (ota1 bench, schematic,
+``signoff sim bench/crossings.toml ota1`` on commit 2cf4b1b):
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
 DC gain (dB)              87.5     86.8      85.9
-GBW (MHz)                 29.7     22.5      39.6
-phase margin (deg)        66.8     67.0      65.2
+GBW (MHz)                 29.4     22.2      39.1
+phase margin (deg)        66.8     67.1      65.3
 supply current (uA)       285      191       438
 ========================  =======  ========  ========
 
-Input noise at 20 kHz and 125 C, in the worse chopper state (noise bench,
-an estimate from .noise, since ngspice has no periodic noise analysis):
-29.0 nV/rtHz at tt, 30.5 at ss_cold and 27.3 at ff_hot.
+The extracted ota1 at tt gives 87.2 dB, 28.2 MHz, 66.3 degrees and 287 uA
+(the same bench pointed at the extracted devices, run once outside CI). Its
+GBW is 5% lower, mostly because the extraction adds about 109 fF of met4 over
+met3 in parallel with each Miller capacitor.
+
+Input noise at 20 kHz and 125 C, in the worse chopper state (noise bench on
+the extracted core, an estimate from .noise, since ngspice has no periodic
+noise analysis, in the sign-off run): 28.3 nV/rtHz at tt, 29.8 at ss_cold
+and 26.7 at ff_hot. Each of the 102 strips of R_in and of the six connected
+DAC elements adds noise in each chopper state.
+
+Switches
+--------
+
+On-resistance at the signal level and the drivers' gaps (switches bench,
+schematic, ``signoff sim bench/crossings.toml switches`` on commit
+ea12f2d). The worst case is ss transistors at 1.62 V and 125 C, which the
+project's own rows hold.
+
+=========================  =====  =======  ======  ===================
+Figure                     tt     ss_cold  ff_hot  ss, 1.62 V, 125 C
+=========================  =====  =======  ======  ===================
+sense switch (Ohm)         54.4   57.8     64.5    95.9
+chopper switch (Ohm)       54.4   57.8     64.5    95.9
+bias-in switch (Ohm)       35.9   43.8     41.1    83.7
+bias-out switch (Ohm)      47.4   46.4     57.9    73.1
+sense spread (Ohm)         0.43   0.74     0.41    1.54
+sense gap (ns)             3.03   4.95     2.24    3.87
+largest gate edge (ns)     0.21   0.27     0.18    0.24
+=========================  =====  =======  ======  ===================
 
 Quantizer
 ---------
 
 Decision time of one comparator from the rising clock to its latch output,
-for the slower sign of each overdrive, and the ladder step (`make comparator
-CORNER=...`, comparator bench):
+for the slower sign of each overdrive, the ladder step (comparator bench,
+schematic) and the flash thresholds (quantizer bench, schematic), both from
+``signoff sim bench/crossings.toml`` on commit e6a4399, whose comparator,
+ladder, flash and retime blocks are those of the sign-off run:
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
@@ -99,14 +143,65 @@ Figure                    tt       ss_cold   ff_hot
 100 uV (ns)               1.62     3.01      1.53
 10 uV (ns)                1.91     4.81      1.74
 ladder step (mV)          8.05     7.95      8.14
+outer thresholds (mV)     -24.38,  -23.99,   -24.26,
+                          +24.08   +23.97    +24.45
+direct-path step (mV)     -3.08    -2.70     -3.43
 flash current (uA)        102      87        127
 ========================  =======  ========  ========
 
 Overload
 --------
 
-At +15 mV with 10 mV of plate offset of either sign, over the extreme step
-entered from the opposite chop state (overload bench, in the sign-off run
-of `.ci/run` on commit 8c00a89), the integrator outputs keep at least 788 mV
-from either rail at tt, 704 mV at ss_cold and 860 mV at ff_hot, and the
-quantizer stays within codes 1 to 6 at every corner, reaching both ends.
+At +15 mV with 10 mV of plate offset, and at -15 mV with the offset
+reversed, over the extreme step entered from the opposite chop state
+(overload bench, core extracted, in the sign-off run):
+
+==============================  ===========  ===========  ===========
+Figure                          tt           ss_cold      ff_hot
+==============================  ===========  ===========  ===========
+headroom from either rail (mV)  787          703          864
+quantizer codes                 1 to 6       1 to 6       1 to 6
+margin to full code (mV)        6.7          6.9          5.2
+==============================  ===========  ===========  ===========
+
+The margin is the closest the quantizer input came, just before a rising
+clock edge, to the threshold of code 7 or of code 0.
+
+Crossed corners
+---------------
+
+Each block's short bench was run once outside CI at the crossings that the
+three signed-off corners leave out (``make crossings``): ss_hot (ss, 1.62 V,
+125 C, high passives), ff_hot_lowv (ff, 1.62 V, 125 C, low passives),
+ff_cold_highv (ff, 1.98 V, -40 C, low passives), and tt transistors at
+1.8 V and 27 C with high (tt_rhigh) and low (tt_rlow) passives. Figures are
+from the schematic but for noise (extracted core). ota1, loop1, loop2, ota2,
+startup and noise ran on commit 2cf4b1b, switches on ea12f2d, comparator and
+quantizer on e6a4399.
+
+==============================  =======  ===========  =============  ========  =======
+Figure                          ss_hot   ff_hot_lowv  ff_cold_highv  tt_rhigh  tt_rlow
+==============================  =======  ===========  =============  ========  =======
+ota1 DC gain (dB)               85.9     85.6         88.2           87.2      87.9
+ota1 GBW (MHz)                  22.3     36.8         42.1           22.5      40.2
+loop1 phase margin (deg)        81.2     77.0         73.6           80.3      76.2
+loop1 CMFB margin (deg)         58.8     49.5         55.8           62.0      53.1
+loop2 phase margin (deg)        101.5    83.8         87.3           99.1      87.3
+loop2 CMFB margin (deg)         78.5     72.2         75.3           79.7      75.1
+ota2 DC gain (dB)               66.7     64.6         66.1           66.4      66.6
+bias settling, 1 us ramp (us)   3.23     1.91         1.72           3.14      1.70
+comparator, 10 uV (ns)          2.71     2.37         1.30           1.91      1.91
+ladder step (mV)                8.03     8.06         8.08           8.05      8.04
+noise at 125 C (nV/rtHz)        29.8     26.8         26.7           30.0      26.4
+sense switch (Ohm)              95.9     82.5         27.9           54.4      54.5
+bias-in switch (Ohm)            83.7     67.0         16.8           35.9      35.9
+sense gap (ns)                  3.87     2.25         2.27           3.87      2.31
+==============================  =======  ===========  =============  ========  =======
+
+Every block works at every crossing. The bias-in switch first read 107 Ohm
+at ss_hot against its budget of 100 Ohm and was widened, and the crossing is
+now held by rows of the project's own configuration. The thinnest margins
+are the sense and chopper switches at ss_hot (95.9 Ohm against 100) and the
+first integrator's common-mode loop at ff_hot_lowv (49.5 degrees against
+45). The noise row is taken at 125 C, so ss_hot and ff_cold_highv repeat
+ss_cold and ff_hot there.
