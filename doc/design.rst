@@ -37,7 +37,8 @@ Signal scale
 ------------
 
 All DAC, input and threshold figures refer to the plate contacts unless the
-quantizer input is named.
+quantizer input is named. The strip, R_total and v_u at tt are those of the
+channel bench's scale deck in the sign-off run of commit ea12f2d.
 
 =====================================  =====================================
 Quantity                               Value
@@ -47,7 +48,7 @@ resistor strip                         res_high_po, w = 0.35 um,
 R_in                                   9 strips in parallel, 9.16 kOhm
 DAC element resistor R_e               7 strips in series, 577 kOhm
 R_total                                2 R_in + R_plate + 2 (Ron,switchbox +
-                                       Ron,chopper), about 20.6 kOhm at tt
+                                       Ron,chopper), about 20.5 kOhm at tt
 DAC unit v_u                           0.25 V x R_total / R_e, 8.897 mV
                                        at tt
 DAC level                              (2n - 7) v_u for n elements high
@@ -156,7 +157,8 @@ interdigitated with equal orientation, in fingers of 20 um (pair and tail)
 and 50 um (output stage). Every port and the inner nets CP, CN, VGP, VGN and
 the AP and AN node of each DAC element are labelled in the top cell.
 
-The extracted core adds about 170 fF of met4 over met3 across each half of C1
+The extracted core (``signoff extract signoff/core.toml core``) adds about
+170 fF of met4 over met3 across each half of C1
 (4.5% of C1, which lowers K1 by the same share), about 360 fF on each virtual
 ground and 530 fF on each integrator output.
 

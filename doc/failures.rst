@@ -244,6 +244,21 @@ taps inside a .meas. ngspice makes a hidden source for par(), and with a
 .save list its vector is not kept, so the measure failed after the whole run.
 The two taps are now averaged by measures of their own.
 
+Overload with mismatch
+----------------------
+
+The overload bench keeps the quantizer input 5.2 to 6.9 mV inside the
+threshold of full code at the three corners without mismatch. Run once with
+four mismatch samples at tt (``make overload-mismatch``), sample 3 reached
+code 7 on one word. The word was decided with 18.8 mV at the quantizer input,
+5.2 mV below the threshold of 24 mV, so comparator 7 with its ladder taps was
+about 5 mV off in that sample. The margin of 5 to 7 mV is only about 2.5
+times the planned comparator offset sigma of 2 mV, and no bench measures the
+comparator's offset under mismatch yet. Larger input pairs in the comparator
+preamplifier, or a smaller quantizer swing at the chop reversal, would restore
+the margin. Neither is built yet, and the overload rows are judged without
+mismatch, as the specification gives them.
+
 Channel reading error
 ---------------------
 
