@@ -167,6 +167,26 @@ margin to full code (mV)        6.7          6.9          5.2
 The margin is the closest the quantizer input came, just before a rising
 clock edge, to the threshold of code 7 or of code 0.
 
+With four mismatch samples a corner (``make overload-mismatch``, run once
+outside CI, the tt samples on commit 2cf4b1b and the others on 466598d, whose
+circuits are those of the sign-off run), each figure is the range over the
+samples of the worse sign:
+
+==============================  ===========  ===========  ===========
+Figure                          tt           ss_cold      ff_hot
+==============================  ===========  ===========  ===========
+headroom from either rail (mV)  769 to 782   683 to 703   842 to 866
+quantizer codes                 1 to 7       1 to 6       1 to 6
+margin to full code (mV)        3.6 to 6.7   5.4 to 8.1   0.4 to 8.2
+==============================  ===========  ===========  ===========
+
+Sample 3 at tt reached code 7 on one word, decided with the quantizer input
+5.2 mV inside the threshold, so one comparator with its ladder taps was about
+5 mV off there, and sample 4 at ff_hot came within 0.4 mV of full code. The
+overload rows, judged without mismatch, are met at every corner, but the
+quantizer does not stay below full code over mismatch. doc/failures.rst
+gives the cause and the remedies, which are not built yet.
+
 Crossed corners
 ---------------
 

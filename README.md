@@ -60,6 +60,10 @@ The ota1 DC gain is 87.5 dB at tt, 86.8 dB at ss_cold and 85.9 dB at ff_hot
 0.27% of front-end gain error and 0.19% from the loop's own tracking at the
 chop reversals (doc/failures.rst), so the goal of 0.25% at tt is not reached.
 The 5 uV stretch target for the offset is missed by two of the 24 samples.
+With four mismatch samples a corner, run once outside CI, one sample at tt
+reached quantizer code 7 in overload, because a comparator's offset took
+most of the 5 to 7 mV of margin to full code; the overload rows, judged
+without mismatch, are met.
 The SNDR row, the model's agreement with the transistors, the logic bench
 and the logic's flow are not built yet, and they stand in `signoff/pending`
 with the two planted faults that belong to them. doc/datasheet.rst gives the
