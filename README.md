@@ -30,9 +30,11 @@ failed item in `signoff/pending`). The core (chopper, R_in, ota1, C1 and the
 DAC) is drawn by `layout/core.py`, and every bench that holds it simulates
 its extracted netlist, while the other blocks are schematics with estimated
 wire loads. signoff labels these rows "met on the schematic" because their
-benches also hold schematic blocks, so the channel, overload, offset, gain
-and noise benches check for themselves that their core is the extracted
-netlist and fail otherwise. The real-number model is not built yet, so no
+benches also hold schematic blocks. The netlists of that run's benches hold
+the extracted core (134 transistors and 1652 capacitors), as read from their
+run folders. The noise bench fails unless it finds the extracted core's
+strips, and since commit 2cf4b1b the channel, overload, offset and gain
+benches fail the same way. The real-number model is not built yet, so no
 figure comes from it. The offset figures are the largest of the eight
 mismatch samples a corner.
 
@@ -56,7 +58,7 @@ mismatch samples a corner.
 | R_in against R_e, worst element and side (% of 1/63, core.toml) | 0.1 | 0.0000 | 0.0000 | 0.0027 | extracted | ratio |
 
 The ota1 DC gain is 87.5 dB at tt, 86.8 dB at ss_cold and 85.9 dB at ff_hot
-(ota1 bench on the schematic, `make datasheet`). The reading error at tt is
+(ota1 bench on the schematic, in the crossed-corner run on commit 2cf4b1b). The reading error at tt is
 0.27% of front-end gain error and 0.19% from the loop's own tracking at the
 chop reversals (doc/failures.rst), so the goal of 0.25% at tt is not reached.
 The 5 uV stretch target for the offset is missed by two of the 24 samples.
