@@ -1,4 +1,4 @@
-from wrachop import decks, logic, ngspice, scale, strips
+from wrachop import blocks, decks, logic, model, ngspice, scale, strips
 
 FIELD = 15e-3
 
@@ -47,6 +47,12 @@ def main():
     print(f"weight_slips = {slips}")
     print(f"v1_peak_mv = {max(abs(v1_high), abs(v1_low)) * 1e3:.2f}")
     print(f"v2_peak_mv = {max(abs(v2_high), abs(v2_low)) * 1e3:.2f}")
+
+    # the model on the same input, with its parameters from block simulations at this corner
+    parameters = blocks.parameters(where, folder)
+    model_code = model.gain_code(parameters, folder, emf, seed=where.seed)
+    print(f"model_code = {model_code:.2f}")
+    print(f"model_gain_diff_pct = {abs(model_code - result['code']) / abs(result['code']) * 100:.4f}")
 
 
 if __name__ == "__main__":
