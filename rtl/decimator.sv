@@ -25,13 +25,19 @@ module decimator #(
   localparam int     SHIFT      = scale_shift(V_U_UV);
   localparam longint MULTIPLIER = ((longint'(V_U_UV) << SHIFT) + DIVISOR / 2) / DIVISOR;
 
+  // the constant as a signed operand just wide enough for it, and the product as wide as both
+  localparam int FACTOR_WIDTH  = $clog2(MULTIPLIER + 1) + 1;
+  localparam int PRODUCT_WIDTH = 42 + FACTOR_WIDTH;
+  localparam logic signed [FACTOR_WIDTH-1:0]  FACTOR   = FACTOR_WIDTH'(MULTIPLIER);
+  localparam logic signed [PRODUCT_WIDTH-1:0] ROUNDING = PRODUCT_WIDTH'(64'sd1 <<< (SHIFT - 1));
+
   logic signed [41:0] integrator1, integrator2, integrator3;
   logic signed [41:0] comb1, comb2, comb3;
   logic signed [41:0] sum1, sum2, sum3, difference1, difference2, difference3;
   logic signed [41:0] filtered;
   logic               strobe, strobe_valid;
   logic [1:0]         holdoff;
-  logic signed [63:0] scaled;
+  logic signed [PRODUCT_WIDTH-1:0] product, scaled;
 
   assign sum1 = integrator1 + PRODUCT;
   assign sum2 = integrator2 + sum1;
@@ -72,7 +78,8 @@ module decimator #(
     end
 
   // output scale and saturation
-  assign scaled = (64'(filtered) * MULTIPLIER + (64'sd1 <<< (SHIFT - 1))) >>> SHIFT;
+  assign product = filtered * FACTOR;
+  assign scaled  = (product + ROUNDING) >>> SHIFT;
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
@@ -82,10 +89,10 @@ module decimator #(
     end else begin
       VALID <= strobe && strobe_valid;
       if (strobe && strobe_valid) begin
-        if (scaled > 64'sd32767) begin
+        if (scaled > 32767) begin
           CODE <= 16'sd32767;
           OVR  <= 1'b1;
-        end else if (scaled < -64'sd32767) begin
+        end else if (scaled < -32767) begin
           CODE <= -16'sd32767;
           OVR  <= 1'b1;
         end else begin
