@@ -5,9 +5,9 @@ PYTHON ?= python3
 # the layout script needs the klayout module
 PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches
+BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches sndr logic flow
 
-.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch crossings datasheet rtl layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch crossings datasheet plots rtl layout layout-png clean
 
 all: rtl layout test
 
@@ -42,6 +42,13 @@ crossings: layout
 
 datasheet: layout
 	signoff sim $(CONFIG) ota1 ota2 comparator quantizer switches --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/datasheet
+
+# the datasheet's plots: ota1's open-loop gain at three corners, and the model's spectrum and
+# code against input with its parameters from the block simulations at ss_cold (needs matplotlib)
+plots: layout
+	$(SIM) ota1 --corner tt,ss_cold,ff_hot --out build/signoff/plots_ota1
+	$(SIM) sndr --corner ss_cold -j 4 --out build/signoff/plots_sndr
+	$(PYTHON) doc/plots.py build/signoff/plots_ota1 build/signoff/plots_sndr doc
 
 rtl:
 	mkdir -p build/rtl

@@ -92,6 +92,9 @@ let gbw_mhz = gbw/1e6
 let pm_deg = 180 + gbw_phase
 print dc_gain_db gbw_mhz pm_deg
 
+* the sweep for the datasheet's plot
+wrdata ota1_bode.txt gain_db gain_ph
+
 * supply current, taken from a transient
 tran 10n 2u
 meas tran idd avg i(vdd1) from=1u to=2u
