@@ -291,3 +291,37 @@ parser now allows the window, and a test covers both forms.
 In batch mode ngspice ran each deck with a control block twice, once for the
 block's own `run` and once more after it, which doubled the overload and
 front-end runs. Those blocks now end with `quit`.
+
+Model parameters
+----------------
+
+The loop delay was first taken as T/2 plus the time at which the DAC
+element's current passes the middle of its step (6.9 ns at tt). The model's
+DAC is an ideal step, and the current of a chain of seven strips has a slow
+tail, so the step that carries the same charge comes 8.6 ns after the edge
+at tt and 9.9 ns at ss_cold and -40 C. The block simulation now returns that
+charge-equivalent delay.
+
+Reading K1 from 2T / (R_total C1) alone put it about 15% above the loop's own
+rate, because at a GBW of 28 MHz the first integrator's virtual ground does
+not hold at the chop frequency's harmonics. The model carries ota1's finite
+gain and bandwidth and the loading of the virtual grounds in the exponential
+of its state matrix.
+
+Icarus and Verilator first drew the same noise sequence but a tone that
+differed in the last bit after some thousand clocks, because they rounded
+the chain of products in the sine's argument differently. The argument is
+now built one product at a time, and 40 codes with noise, a tone and
+measured parameters come out equal in both.
+
+Logic flow
+----------
+
+The output scale of the decimator was a 64-bit product. Narrowing it to 60
+bits (the 42-bit sinc3 result by an 18-bit signed constant) saved no cells,
+because Yosys already trimmed the constant operand (4,017 cells before,
+4,085 after). Booth recoding of the multiply in synthesis (SYNTH_ARGS =
+-booth) brought the logic to 3,744 cells. Yosys proved the narrowed
+decimator equivalent to the 64-bit one for five scales, and a gate-level
+simulation of the Booth netlist against the RTL over 60 segments of chopped
+levels, mode changes and a reset gave no mismatch.
