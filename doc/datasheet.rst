@@ -10,6 +10,33 @@ blocks as schematics with estimated wire loads. Figures marked schematic
 come from the blocks' schematics alone. Each figure names the run that made
 it. No figure comes from the real-number model, which is not built yet.
 
+Ports
+-----
+
+========================  =========  ==============================================
+Port                      Direction  Description
+========================  =========  ==============================================
+VDDA, VSSA                supply     analog, 1.62 to 1.98 V
+VDDD, VSSD                supply     logic, 1.62 to 1.98 V
+VREFP, VREFN              input      DAC reference, 0.5 V and 0 V
+HBIAS                     input      plate bias current, 200 uA
+H0 to H3                  inout      plate contacts
+CLK                       input      10.24 MHz clock, 50% duty
+RST_N                     input      asynchronous reset of the logic, active low
+CODE[15:0]                output     two's complement code at 10 kS/s, saturating
+                                     at +-32767
+VALID                     output     one-clock strobe of each code
+OVR                       output     the code is saturated
+THERM[6:0]                output     retimed thermometer code of the quantizer
+DEMOD_SQUARE              input      square-wave demodulation when high, applied
+                                     at a spin boundary
+========================  =========  ==============================================
+
+VALID stays low for three output periods after reset is released or the
+demodulation mode changes, while the sinc3 filter refills. After reset the
+first VALID is set at the 3,107th rising clock edge after RST_N is released
+(a lead-in of 32 clocks, three spins and three clocks of pipeline).
+
 Operating conditions
 --------------------
 
