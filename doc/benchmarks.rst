@@ -3,29 +3,38 @@ Bench run times
 
 The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
 then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
-Its run in a fresh clone of commit ea12f2d, with an empty HOME and nothing
-else on the machine, took 45.9 minutes of wall time and 316 CPU-minutes on 8
-cores. The first cut took 101 minutes and 607 CPU-minutes. signoff runs as
-many simulations at once as there are cores, and every bench runs one
-ngspice at a time, so each run below shared the machine with seven others
+Its run in a fresh clone of commit 4e60162, with an empty HOME and nothing
+else on the machine, took 55.3 minutes of wall time and 367 CPU-minutes on 8
+cores, of which ``signoff run signoff/wrachop.toml`` took 50.8 minutes to its
+last run and 3.4 minutes more for its faults. The run of commit ea12f2d,
+before the model, the logic bench and the flow, took 45.9 minutes and 316
+CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. signoff runs
+as many simulations at once as there are cores, and every bench runs one
+simulator at a time, so each run below shared the machine with seven others
 for most of its time. Times are wall-clock minutes of each run, from the
 first to the last file in its run folder.
 
 ================  =====  ====================  ==================  ==========
 Bench             Runs   Minutes a run          CPU-minutes, all    Plan alone
 ================  =====  ====================  ==================  ==========
-channel           3      27.0 to 32.0           about 87            18 a run
-overload          3      16.6 to 19.1           about 52            6 a sign
-offset            24     4.0 to 8.6, median     about 146           4 a run
-                         6.1
-gain              3      9.0 to 9.4             about 27            4 a field
-switches          4      0.7 to 0.9             about 3
+channel           3      28.3 to 32.6           about 90            18 a run
+overload          3      16.2 to 17.8           about 51            6 a sign
+offset            24     4.7 to 8.9, median     about 160           4 a run
+                         6.6
+gain              3      11.1 to 12.0           about 34            4 a field
+flow              1      13.7 (OpenROAD on      about 14            15
+                         one core)
+sndr              8      0.8 to 0.9             about 7             2 a run
+logic             1      0.2                    under 1             2
+switches          4      0.8 to 0.9             about 3
 noise, loop1,     15     under 0.2 each         about 1
 loop2, startup
-core.toml         1      1.0 (DRC 16 s, LVS     1
+core.toml         1      1.0 (DRC 14 s, LVS     1
                          6 s, ratio 16 s,
                          fault 17 s)
-bias fault        6      under 0.1 each         under 1
+faults            15     3.4 in all (sndr 8     about 10            26
+                         runs, startup 6,
+                         logic 1)
 ================  =====  ====================  ==================  ==========
 
 The channel runs start first and set the floor of the wall time, and the
@@ -67,12 +76,17 @@ tried and not kept:
 * Dropping the 1302 coupling capacitors under 1 fF from the extracted core
   saved nothing.
 
-Still to fit
-------------
+The model, the logic and the flow
+---------------------------------
 
-The model's sndr runs, the logic bench and the flow, and the two faults
-that belong to them are not built yet. The plan gives them about 60
-CPU-minutes, which would bring the sign-off to about 375 CPU-minutes and,
-at the same packing, to about 55 minutes on 8 cores, inside the 60 minutes
-planned but above the aim of 45. On a machine of two cores the sign-off
-would take about two and a half hours and miss the 120 minutes of CI.
+Each sndr run spends about 30 s in the block simulations of its parameters
+(the front-end balance 8 s, the noise 10 to 12 s, the flash thresholds, the
+sum node and the retime block about 5 s each), about 15 s compiling the
+model and the logic in Verilator and 4 s on the 4096 codes. The channel
+runs the same block simulations and four codes of the model in Icarus after
+its transistor run. The flow runs OpenROAD on one core, so it keeps one core
+from the simulations for 14 minutes. With two cores it took 8 minutes alone
+and gave the same layout, and it was left on one so that it counts as one
+run of the sign-off. The sign-off now needs about 55 minutes on 8 cores, inside the 60 planned
+and above the aim of 45. On a machine of two cores it would take about
+three hours and miss the 120 minutes of CI.

@@ -7,8 +7,10 @@ contacts, which gives +-16384 at the typical corner. The core (chopper,
 R_in, ota1, C1 and the DAC) is drawn, and every figure marked extracted comes
 from a bench that simulates its extracted netlist together with the other
 blocks as schematics with estimated wire loads. Figures marked schematic
-come from the blocks' schematics alone. Each figure names the run that made
-it. No figure comes from the real-number model, which is not built yet.
+come from the blocks' schematics alone. Figures marked model come from the
+real-number model of the modulator, whose parameters are taken from block
+simulations of the extracted core and the schematic blocks at the run's
+corner and mismatch sample. Each figure names the run that made it.
 
 Ports
 -----
@@ -50,6 +52,137 @@ VREFP, VREFN            0.5 V, 0 V
 plate bias              200 uA
 ======================  ==========================================
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - reading error at full scale (% FS)
+     - 0.5 at tt, 1
+     - 0.485
+     - 0.623
+     - 0.181
+     - extracted
+   * - model against transistors, code difference (%)
+     - 1
+     - 0.219
+     - 0.263
+     - 0.043
+     - model, extracted
+   * - VDDA current (mA)
+     - 1.1 at tt
+     - 0.575
+     - 0.409
+     - 0.864
+     - extracted
+   * - SNDR at -1 dBFS, worst of 4 samples at -40 C and 125 C (dB)
+     - at least 62
+     -
+     - 64.45
+     -
+     - model
+   * - residual offset, worst of 8 samples (uV)
+     - 20
+     - 4.87
+     - 5.73
+     - 5.80
+     - extracted
+   * - gain error (%)
+     - 0.5
+     - 0.274
+     - 0.339
+     - 0.048
+     - extracted
+   * - input noise at 20 kHz and 125 C (nV/rtHz)
+     - 40
+     - 28.3
+     - 29.8
+     - 26.7
+     - extracted
+   * - integrator headroom in overload (mV)
+     - at least 200
+     - 787
+     - 703
+     - 864
+     - extracted
+   * - quantizer codes in overload
+     - 1 to 6
+     - 1 to 6
+     - 1 to 6
+     - 1 to 6
+     - extracted
+   * - first integrator phase margin (deg)
+     - 60
+     - 78.3
+     - 79.0
+     - 76.7
+     - schematic
+   * - first integrator CMFB phase margin (deg)
+     - 45
+     - 58.1
+     - 58.8
+     - 52.9
+     - schematic
+   * - second integrator phase margin (deg)
+     - 60
+     - 94.0
+     - 103.1
+     - 84.0
+     - schematic
+   * - second integrator CMFB phase margin (deg)
+     - 45
+     - 77.7
+     - 80.2
+     - 74.6
+     - schematic
+   * - bias settling after a 1 us supply ramp (us)
+     - 10
+     - 2.38
+     - 2.92
+     - 1.91
+     - schematic
+   * - failed checks of the logic testbench
+     - 0
+     - 0
+     -
+     -
+     - RTL with the model's ideal loop
+   * - unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - worst setup slack, slow and fast Liberty (ns)
+     - at least 0
+     - 2.742
+     -
+     -
+     - routed logic
+   * - worst hold slack, slow and fast Liberty (ns)
+     - at least 0
+     - 0.156
+     -
+     -
+     - routed logic
+   * - routing and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+
+Every figure of this table comes from the sign-off run of ``.ci/run`` in a
+fresh clone of commit 4e60162, which ended in SIGNOFF PASS. The bias settles
+by the end of a 1 ms ramp at every corner (0 us). The stretch targets of 5 uV of
+offset and 65 dB of SNDR are missed by two of 24 samples and by one sample
+of four at each temperature. The logic and flow rows are judged once, since
+no corner of the channel bears on them.
+
 Channel
 -------
 
@@ -57,7 +190,7 @@ Reading error at full scale is the distance between CODE and the code that
 v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
 (channel bench, whole channel on transistors with the logic in
 co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
-ea12f2d).
+4e60162).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
@@ -109,6 +242,11 @@ of one R_in drawn 0.5 um short it reads 0.60%.
 
 First integrator
 ----------------
+
+.. image:: ota1_bode.png
+
+The plot is made by ``make plots`` from the ota1 bench at three corners on
+the schematic.
 
 The open-loop gain of ota1 with its integrator load (ota1 bench, schematic,
 ``signoff sim bench/crossings.toml ota1`` on commit 2cf4b1b):
@@ -213,6 +351,122 @@ Sample 3 at tt reached code 7 on one word, decided with the quantizer input
 overload rows, judged without mismatch, are met at every corner, but the
 quantizer does not stay below full code over mismatch. doc/failures.rst
 gives the cause and the remedies, which are not built yet.
+
+SNDR and the model
+------------------
+
+The SNDR row is judged on the real-number model of the modulator
+(model/modulator_model.sv) feeding the unchanged demodulator and decimator
+RTL, 4096 codes in Verilator with a -1 dBFS tone (13.37 mV peak at the
+plate) on FFT bin 409 (998.5 Hz) over the plate offset. SNDR is taken over 0
+to 5 kHz without the DC bin. Every model parameter comes from a block
+simulation at the run's corner and mismatch sample on the extracted core
+(sndr bench, in the sign-off run of ``.ci/run`` on commit 4e60162):
+
+=======================  ========================  ========================
+Figure                   ss_cold, -40 C            ss_cold, 125 C
+=======================  ========================  ========================
+SNDR, samples 1 to 4     75.34, 74.98, 74.11,      73.10, 73.10, 72.63,
+(dB)                     64.45                     64.76
+=======================  ========================  ========================
+
+The row (62 dB) is met in every sample. The stretch target of 65 dB is
+missed by sample 4 at both temperatures, in which the threshold of the
+middle comparator sits at -4.7 mV against 0, so the flash's thresholds are
+uneven by more than half a step. A comparator offset of this size is 2.3
+times the planned sigma of 2 mV. The same comparator offsets limit the
+margin to full code in overload (below).
+
+.. image:: model_spectrum.png
+
+.. image:: model_transfer.png
+
+The spectrum and the code against the Hall voltage are the model's, with
+the parameters of the first sample at ss_cold and 125 C (``make plots`` on
+commit 4e60162, whose sndr runs equal those of the sign-off run).
+The error against the corner's own DAC unit is the loop's, about +0.2% of
+reading from the first integrator's overshoot after each chop reversal,
+which the sine weight counts more than the lag before it.
+
+Model parameters from the block simulations of the extracted core and the
+schematic blocks, at ss_cold (same run, range over the four samples):
+
+==========================  ==================  ==================
+Parameter                   -40 C               125 C
+==========================  ==================  ==================
+R_total (kOhm)              21.71 to 21.73      24.25 to 24.27
+C1 with wiring (pF)         4.413 to 4.414      4.413 to 4.414
+ota1 DC gain                18,272 to 19,122    16,161 to 16,691
+ota1 GBW (MHz)              20.8 to 21.6        21.2 to 21.5
+DAC elements (mV)           8.772 to 8.802      8.970 to 8.999
+input noise (nV/rtHz)       22.6 to 22.8        30.7 to 30.9
+plate offset (mV)           9.33                12.19
+direct-path step (mV)       -2.79 to -2.86      -2.78 to -2.85
+loop delay (ns)             69.6 to 69.7        71.1 to 71.2
+==========================  ==================  ==================
+
+The loop delay is T/2, the delay of the retimed DAC step that carries the
+same charge as the element's current, and the delay of the sum node and the
+comparator preamplifier. The input noise adds the thermal noise of the plate
+and the switches to that of the extracted core. With the P-side resistor of
+DAC element 3 drawn with six strips, that element reads 8.3% large and the
+SNDR falls to 51.8 dB in the worst run, so the row fails.
+
+The channel bench runs the model on its own input, +15 mV with the plate
+offset of its corner, and compares the model's mean code with the
+transistor CODE (model_gain_match, at most 1%):
+
+========================  =======  ========  ========
+Figure                    tt       ss_cold   ff_hot
+========================  =======  ========  ========
+transistor CODE           16430    16661     15857
+model CODE                16394    16617     15864
+difference (%)            0.219    0.263     0.043
+========================  =======  ========  ========
+
+Logic
+-----
+
+The logic (phase divider, demodulator, decimator) is checked by a
+self-checking Icarus testbench around the model's ideal loop, and by a reset
+test that counts unknown output bits (logic bench, same run). The testbench
+makes 29 checks: full scale of each sign, over-range of each sign with OVR
+and saturation and the return from it, both demodulation modes and their
+gain match, a mode change at a spin boundary with VALID low for three
+periods, and a reset in the middle of a spin, after which the first VALID
+must come at exactly the 3,107th clock. Codes must lie within 82 codes
+(0.5% of full scale) of the ideal, and within 164 where a code spans an
+input step, because the ideal loop reads about 0.2% high (above).
+
+=================================  =======
+Figure                             Value
+=================================  =======
+failed checks                      0
+unknown output bits after reset    0
+=================================  =======
+
+With the decimator's hold-off counter reset to 2, VALID rises one period
+early and the testbench reports two failed checks.
+
+The logic goes through the kit's OpenROAD flow on sky130hd (flow bench,
+same run) at 10.24 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff,
+1.95 V, -40 C) Liberty corners and a 5% derate:
+
+=================================  ==========
+Figure                             Value
+=================================  ==========
+worst setup slack (ns)             2.742
+worst hold slack (ns)              0.156
+routing and antenna violations     0
+standard cells                     4,902
+cell area (um2)                    39,709
+die area (um2)                     82,077
+=================================  ==========
+
+The worst setup path is PH[3] at the slow corner against its output budget
+of T/2 - 5 ns, and the worst hold path is between registers at the fast
+corner. The cell count holds 1,050 tap cells, and synthesis uses Booth
+recoding for the constant multiply of the output scale.
 
 Crossed corners
 ---------------

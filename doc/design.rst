@@ -138,6 +138,43 @@ DAC is an NMOS device with at least 1 V of gate drive at 1.62 V. VCM is
 VDDA / 2 from the bias block. Both integrator outputs, the quantizer sum node
 and the ladder taps sit at VCM.
 
+Model
+-----
+
+model/modulator_model.sv is a real-number model of the modulator that feeds
+the unchanged logic. The plate and switchbox give the chopped Hall voltage
+plus the plate offset, the first integrator is C1 around ota1 with its
+finite gain and bandwidth and the conductance of R_total and the fourteen
+DAC resistors on its virtual grounds, the second integrator leaks through
+ota2's finite gain, and the quantizer input is the weighted sum of V1, V2
+and the direct path. Seven comparators decide at the rising edge against
+their own thresholds, THERM is retimed at the falling edge, and the DAC word,
+with each element's own value, takes effect one loop delay after the rising
+edge. Time advances in half clock periods, split at the DAC edge, and the
+linear state is carried by the exponential of its matrix, so the integration
+is exact for the piecewise-constant inputs. Input noise is a seeded normal
+sequence with the density of the core's .noise plus the thermal noise of the
+plate and switches.
+
+wrachop/blocks.py measures every parameter at the run's corner and mismatch
+sample. The plate, switchbox and extracted core are balanced at DC by a slow
+servo on V1, which gives each DAC element as half the change of the
+balancing EMF, R_e and the plate offset; AC readings of the same deck give
+R_total in each phase, C1 with its wiring and ota1's gain and bandwidth in
+place. AC of the second integrator with the flash and retime blocks gives
+K2, ota2's leak and the two sum weights, and the phase of the sum node and
+the comparator preamplifier gives their delay. Each comparator's
+preamplifier is balanced with its latch in reset for the thresholds. A
+transient of the retime block into the sum node and the extracted DAC gives
+the direct path and the DAC's charge-equivalent delay. The measured values
+differ a little from the design values of the loop filter: at tt and 27 C
+the direct-path step is -3.15 mV (design -3.03), the V1 weight 0.0950
+(design 0.0964) and the delay ahead of the comparators 10.4 ns, so the loop
+delay is about 0.7 T and reaches 0.73 T at ss_cold and 125 C (71.2 ns), a
+little past the range the loop filter was scaled for. The overload bench on
+transistors holds the quantizer within codes 1 to 6 at ss_cold and -40 C,
+where the model's loop delay is 0.71 T.
+
 Core layout
 -----------
 

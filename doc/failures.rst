@@ -325,3 +325,21 @@ because Yosys already trimmed the constant operand (4,017 cells before,
 decimator equivalent to the 64-bit one for five scales, and a gate-level
 simulation of the Booth netlist against the RTL over 60 segments of chopped
 levels, mode changes and a reset gave no mismatch.
+
+SNDR stretch
+------------
+
+The SNDR row of 62 dB is met in all eight mismatch samples, but one sample
+in four reads 64.5 dB at -40 C and 64.8 dB at 125 C against the 65 dB
+stretch target. In that sample the middle comparator trips at -4.7 mV and
+its neighbour at -9.2 mV, so the flash steps are uneven by more than half a
+step, and the SNDR is about 9 dB below that of the other samples. The same
+comparator offsets take the margin to full code in overload (see Overload
+with mismatch). A larger preamplifier pair in the comparator would serve
+both and is not built.
+
+The noise bench takes the source resistance of the plate and switches from
+the scale deck, which measures it after a schematic chopper, while its own
+core holds the extracted chopper. Its source is therefore about 60 Ohm too
+large in about 20 kOhm of loop resistance. The error is a fraction of a
+percent of the density, and it was left.

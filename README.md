@@ -24,23 +24,23 @@ doc/design.rst describes the loop, the timing and the ports of every block.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` in a fresh clone of commit
-ea12f2d (`signoff run signoff/core.toml`, which ended in SIGNOFF PASS, then
-`signoff run signoff/wrachop.toml`, which ended in SIGNOFF OPEN with every
-failed item in `signoff/pending`). The core (chopper, R_in, ota1, C1 and the
-DAC) is drawn by `layout/core.py`, and every bench that holds it simulates
-its extracted netlist, while the other blocks are schematics with estimated
-wire loads. signoff labels these rows "met on the schematic" because their
-benches also hold schematic blocks. The netlists of that run's benches hold
-the extracted core (134 transistors and 1652 capacitors), as read from their
-run folders. The noise bench fails unless it finds the extracted core's
-strips, and since commit 2cf4b1b the channel, overload, offset and gain
-benches fail the same way. The real-number model is not built yet, so no
-figure comes from it. The offset figures are the largest of the eight
-mismatch samples a corner.
+4e60162 with an empty HOME (`signoff run signoff/core.toml`, which ended in
+SIGNOFF PASS, then `signoff run signoff/wrachop.toml`, which ended in
+SIGNOFF PASS with no open item in `signoff/pending`). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by
+`layout/core.py`, and every bench that holds it simulates its extracted
+netlist, while the other blocks are schematics with estimated wire loads.
+signoff labels these rows "met on the schematic" because their benches also
+hold schematic blocks, so the benches check for the extracted core
+themselves. The SNDR comes from the real-number model of the modulator
+(`model/`), whose parameters are taken from block simulations of the
+extracted core and the schematic blocks at each run's corner and mismatch
+sample. The offset and SNDR figures are the worst of their mismatch samples.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Core | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | reading error at full scale (% FS) | 0.5 at tt, 1 | 0.485 | 0.623 | 0.181 | extracted | channel |
+| model against transistors at +15 mV, code difference (%) | 1 | 0.219 | 0.263 | 0.043 | model, extracted | channel |
+| SNDR at -1 dBFS in 5 kHz, worst of 4 samples at -40 C and 125 C (dB) | at least 62 | | 64.45 | | model | sndr |
 | residual offset, one spin, worst of 8 mismatch samples (uV) | 20 | 4.87 | 5.73 | 5.80 | extracted | offset |
 | gain error (%) | 0.5 | 0.274 | 0.339 | 0.048 | extracted | gain |
 | input noise at 20 kHz, 125 C (nV/rtHz, estimate from .noise) | 40 | 28.3 | 29.8 | 26.7 | extracted | noise |
@@ -53,52 +53,64 @@ mismatch samples a corner.
 | second integrator phase margin (deg) | 60 | 94.0 | 103.1 | 84.0 | schematic | loop2 |
 | second integrator CMFB phase margin (deg) | 45 | 77.7 | 80.2 | 74.6 | schematic | loop2 |
 | bias settling after a 1 us ramp (us) | 10 | 2.38 | 2.92 | 1.91 | schematic | startup |
+| failed checks of the logic testbench | 0 | 0 | | | RTL, ideal model loop | logic |
+| unknown output bits after reset | 0 | 0 | | | RTL | logic |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.742 | | | routed logic | flow |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.156 | | | routed logic | flow |
+| routing and antenna violations | 0 | 0 | | | routed logic | flow |
 | live words whose weight is not that of their count (own row) | 0 | 0 | 0 | 0 | extracted | channel |
 | sense switch on-resistance (Ohm, own row; 95.9 at ss, 125 C) | 100 | 54.4 | 57.8 | 64.5 | schematic | switches |
 | R_in against R_e, worst element and side (% of 1/63, core.toml) | 0.1 | 0.0000 | 0.0000 | 0.0027 | extracted | ratio |
 
-The ota1 DC gain is 87.5 dB at tt, 86.8 dB at ss_cold and 85.9 dB at ff_hot
-(ota1 bench on the schematic, in the crossed-corner run on commit 2cf4b1b). The reading error at tt is
-0.27% of front-end gain error and 0.19% from the loop's own tracking at the
-chop reversals (doc/failures.rst), so the goal of 0.25% at tt is not reached.
-The 5 uV stretch target for the offset is missed by two of the 24 samples.
-With four mismatch samples a corner, run once outside CI, one sample at tt
-reached quantizer code 7 in overload, because a comparator's offset took
-most of the 5 to 7 mV of margin to full code; the overload rows, judged
-without mismatch, are met.
-The SNDR row, the model's agreement with the transistors, the logic bench
-and the logic's flow are not built yet, and they stand in `signoff/pending`
-with the two planted faults that belong to them. doc/datasheet.rst gives the
-channel's figures in full, with the crossed corners, and doc/benchmarks.rst
-the run times.
+The reading error at tt is 0.27% of front-end gain error and 0.19% from the
+loop's own tracking at the chop reversals (doc/failures.rst), so the goal of
+0.25% at tt is not reached; the model reads the same tracking term, about
+0.2%. Two stretch targets are missed: the 5 uV offset by two of the 24
+samples, and the 65 dB SNDR by one of the four mismatch samples at both
+temperatures, in which a comparator sits 4.7 mV off. With four mismatch
+samples a corner, run once outside CI, one sample at tt reached quantizer
+code 7 in overload, because a comparator's offset took most of the 5 to 7 mV
+of margin to full code; the overload rows, judged without mismatch, are met.
+The three planted faults of `signoff/wrachop.toml` (the bias start-up gate,
+DAC element 3 drawn with six strips, the decimator's hold-off of 2) and the
+one of `signoff/core.toml` (one R_in's strips drawn short) are each caught by
+their row. doc/datasheet.rst gives the channel's figures in full, with the
+crossed corners and the plots, and doc/benchmarks.rst the run times.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Icarus Verilog, Magic, Netgen, KLayout and the sky130A
-PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that every item that failed is listed in
+together with ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout and the
+sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that every item that failed is listed in
 `signoff/pending`. The layout script runs under `$PYTHON_EXE`, which must have
 the klayout module (`python3` when it is unset).
 
 Set up Python and run the whole channel at the typical corner, which draws
-the core, extracts it and prints the code read at a full-scale field against
-the code expected for it. It takes about half an hour on one core (27 to 32
-minutes a corner in the CI run, with every core busy):
+the core, extracts it, prints the code read at a full-scale field against
+the code expected for it, and runs the model on the same input. It takes
+about half an hour on one core (28 to 33 minutes a corner in the CI run,
+with every core busy):
 
     python3 -m pip install pytest numpy klayout && make channel
 
 Run the tests, which are the unit tests followed by `signoff run` on
-`signoff/core.toml` and on `signoff/wrachop.toml`. They took 46 minutes on 8
-cores in the CI run above, and 316 CPU-minutes, so a machine of two cores
-needs about two and a half hours:
+`signoff/core.toml` and on `signoff/wrachop.toml`. They took 55 minutes
+on 8 cores in the CI run above, and 367 CPU-minutes, so a machine of two
+cores needs about three hours:
 
     make check
 
 Each bench runs alone at one corner with `make BENCH CORNER=ss_cold`, for
-example `make overload CORNER=ff_hot`. `make layout` draws the core into
-`build/layout/core.gds` and `make layout-png` its picture. Runs kept outside
-CI for the datasheet are `make crossings` (each block's short bench at the
-crossed corners, about 25 minutes), `make overload-mismatch` (overload with
-four mismatch samples a corner) and `make datasheet`. `make record-codes`
-records the codes that drive the front-end benches again.
+example `make overload CORNER=ff_hot` or `make sndr CORNER=ss_cold` (the
+model's eight runs at both temperatures, about a minute each). `make logic`
+runs the logic's testbench and reset test, and `make flow` the logic through
+OpenROAD into `build/flow` (about 13 minutes on one core). `make layout`
+draws the core into `build/layout/core.gds` and `make layout-png` its
+picture. Runs kept outside CI for the datasheet are `make plots` (ota1's
+open-loop gain and the model's spectrum and transfer, which needs
+matplotlib), `make crossings` (each block's short bench at the crossed
+corners, about 25 minutes), `make overload-mismatch` (overload with four
+mismatch samples a corner) and `make datasheet`. `make record-codes` records
+the codes that drive the front-end benches again.
