@@ -77,9 +77,12 @@ def spectrum(runs, out):
 
 def transfer(runs, out, work):
     parameters = read_parameters(runs / "spec" / "sndr" / SNDR_RUN / "model_parameters.txt")
+    executable = model.build(work)
     codes = []
     for emf in SWEEP_MV * 1e-3:
-        records = model.run(parameters, work, emf, 0.0, 0.0, 2, model.DEFAULT_SEED)
+        settings = model.write_parameters(parameters, work / "model_parameters.txt", seed=model.DEFAULT_SEED,
+                                          emf_dc=emf)
+        records = model.simulate(executable, work, settings, 2)
         codes.append(sum(code for code, _ in records) / len(records))
     codes = np.array(codes)
     # the line through the corner's own DAC unit, so that the error is the loop's alone

@@ -6,6 +6,7 @@ import time
 
 from bench import noise
 from wrachop import decks, ngspice, strips, therm
+from wrachop.model import NAMES
 
 ELEMENTS = 7
 COMPARATORS = 7
@@ -23,12 +24,6 @@ SETTLED = 0.002
 SAMPLE_BEFORE = 1e-9
 FIRST_FALL = 10e-9
 V1_LIMIT = 2e-3
-
-NAMES = (["clock_period", "r_total", "c1", "r_e", "ota1_gain", "ota1_gbw"]
-         + [f"dac_{element}" for element in range(ELEMENTS)]
-         + ["noise_density", "plate_offset", "integ2_rate", "integ2_gain", "sum_v1", "sum_v2", "direct_zero", "direct_step"]
-         + [f"threshold_{index}" for index in range(1, COMPARATORS + 1)]
-         + ["loop_delay"])
 
 # physical ranges; a value outside its range is a failed measurement
 RANGES = {

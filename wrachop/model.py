@@ -1,7 +1,6 @@
 import math
 import re
 import subprocess
-import time
 import zlib
 from pathlib import Path
 
@@ -275,22 +274,13 @@ def sndr(parameters, folder, seed):
     rate = 1 / (logic.SPIN * _finite("clock_period", parameters["clock_period"]))
     frequency = SNDR_BIN * rate / SNDR_CODES
     amplitude = FULL_SCALE * 10 ** (SNDR_LEVEL_DB / 20)
-    folder = Path(folder).resolve()
-    parameter_file = write_parameters(parameters, folder / "model_parameters.txt", seed=model_seed(seed),
-                                      emf_dc=0.0, emf_amplitude=amplitude, emf_frequency=frequency)
-    start = time.monotonic()
-    executable = build(folder, "verilator")
-    built = time.monotonic()
-    records = simulate(executable, folder, parameter_file, SNDR_CODES)
-    finished = time.monotonic()
+    records = run(parameters, folder, 0.0, amplitude, frequency, SNDR_CODES, seed, simulator="verilator")
     codes = [code for code, _ in records]
     return {
         "sndr_db": sndr_of(codes, SNDR_BIN),
         "frequency": frequency,
         "amplitude": amplitude,
         "overloads": sum(ovr for _, ovr in records),
-        "compile_s": built - start,
-        "run_s": finished - built,
     }
 
 
