@@ -126,8 +126,10 @@ the fix and what covers it in this project.
      - The fault changes the P-side resistor of element 3 in ``ip/dac.spice``
        and ``layout/core.py`` together, and its build draws and extracts the
        core again.
-     - Not built yet: the real-number model and the sndr bench are missing,
-       and the fault stands in ``signoff/pending``.
+     - the planted fault ``tests/faults/dac_element3_six_strips.patch``
+       (build ``make layout``), caught by the row ``sndr`` (51.8 dB in the
+       worst run against 62); ``wrachop/blocks.py`` reads every DAC element
+       from the extracted core
    * - DR-10
      - The ratio of R_in to the DAC element resistor cannot be read at the
        core's ports, which carry 0.4% to 0.6% of switch resistance, and a
