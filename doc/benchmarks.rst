@@ -3,36 +3,39 @@ Bench run times
 
 The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
 then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
-Its run in a fresh clone of commit 4e60162, with an empty HOME and nothing
-else on the machine, took 55.3 minutes of wall time and 367 CPU-minutes on 8
-cores, of which ``signoff run signoff/wrachop.toml`` took 50.8 minutes to its
-last run and 3.4 minutes more for its faults. The run of commit ea12f2d,
-before the model, the logic bench and the flow, took 45.9 minutes and 316
-CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. signoff runs
-as many simulations at once as there are cores, and every bench runs one
-simulator at a time, so each run below shared the machine with seven others
-for most of its time. Times are wall-clock minutes of each run, from the
-first to the last file in its run folder.
+Its run in a fresh clone of commit f5efafd, with an empty HOME and nothing
+else on the machine, took 52.1 minutes of wall time and 349 CPU-minutes on 8
+cores, of which ``signoff run signoff/wrachop.toml`` took 48.2 minutes to its
+last run and 3.1 minutes more for its faults. The run of commit 4e60162, with
+the same circuits and figures, took 55.3 minutes and 367 CPU-minutes. The
+run of commit ea12f2d, before the model, the logic bench and the flow, took
+45.9 minutes and 316 CPU-minutes, and the first cut 101 minutes and 607
+CPU-minutes. CI is stopped at 120 minutes, and the plan's budget is 60.
+signoff runs as many simulations at once as there are cores, and every
+bench runs one simulator at a time, so each run below shared the machine
+with seven others for most of its time. Times are wall-clock minutes of
+each run of commit f5efafd, from the first to the last file in its run
+folder.
 
 ================  =====  ====================  ==================  ==========
 Bench             Runs   Minutes a run          CPU-minutes, all    Plan alone
 ================  =====  ====================  ==================  ==========
-channel           3      28.3 to 32.6           about 90            18 a run
-overload          3      16.2 to 17.8           about 51            6 a sign
-offset            24     4.7 to 8.9, median     about 160           4 a run
-                         6.6
-gain              3      11.1 to 12.0           about 34            4 a field
-flow              1      13.7 (OpenROAD on      about 14            15
+channel           3      28.9 to 32.0           about 91            18 a run
+overload          3      15.9 to 18.8           about 51            6 a sign
+offset            24     4.0 to 8.2, median     about 144           4 a run
+                         5.9
+gain              3      9.9 to 10.2            about 30            4 a field
+flow              1      14.0 (OpenROAD on      about 14            15
                          one core)
-sndr              8      0.8 to 0.9             about 7             2 a run
-logic             1      0.2                    under 1             2
-switches          4      0.8 to 0.9             about 3
+sndr              8      0.6 to 0.8             about 6             2 a run
+logic             1      0.1                    under 1             2
+switches          4      0.6 to 0.7             about 3
 noise, loop1,     15     under 0.2 each         about 1
 loop2, startup
-core.toml         1      1.0 (DRC 14 s, LVS     1
-                         6 s, ratio 16 s,
-                         fault 17 s)
-faults            15     3.4 in all (sndr 8     about 10            26
+core.toml         1      under 1 (DRC 12 s,     1
+                         LVS 4 s, ratio 10 s,
+                         fault 13 s)
+faults            15     3.1 in all (sndr 8     about 10            26
                          runs, startup 6,
                          logic 1)
 ================  =====  ====================  ==================  ==========
@@ -87,6 +90,6 @@ runs the same block simulations and four codes of the model in Icarus after
 its transistor run. The flow runs OpenROAD on one core, so it keeps one core
 from the simulations for 14 minutes. With two cores it took 8 minutes alone
 and gave the same layout, and it was left on one so that it counts as one
-run of the sign-off. The sign-off now needs about 55 minutes on 8 cores, inside the 60 planned
+run of the sign-off. The sign-off now needs 52 to 55 minutes on 8 cores, inside the 60 planned
 and above the aim of 45. On a machine of two cores it would take about
 three hours and miss the 120 minutes of CI.

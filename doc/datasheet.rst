@@ -177,7 +177,7 @@ plate bias              200 uA
      - routed logic
 
 Every figure of this table comes from the sign-off run of ``.ci/run`` in a
-fresh clone of commit 4e60162, which ended in SIGNOFF PASS. The bias settles
+fresh clone of commit f5efafd, which ended in SIGNOFF PASS. The bias settles
 by the end of a 1 ms ramp at every corner (0 us). The stretch targets of 5 uV of
 offset and 65 dB of SNDR are missed by two of 24 samples and by one sample
 of four at each temperature. The logic and flow rows are judged once, since
@@ -190,7 +190,7 @@ Reading error at full scale is the distance between CODE and the code that
 v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
 (channel bench, whole channel on transistors with the logic in
 co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
-4e60162).
+f5efafd).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
@@ -361,7 +361,7 @@ RTL, 4096 codes in Verilator with a -1 dBFS tone (13.37 mV peak at the
 plate) on FFT bin 409 (998.5 Hz) over the plate offset. SNDR is taken over 0
 to 5 kHz without the DC bin. Every model parameter comes from a block
 simulation at the run's corner and mismatch sample on the extracted core
-(sndr bench, in the sign-off run of ``.ci/run`` on commit 4e60162):
+(sndr bench, in the sign-off run of ``.ci/run`` on commit f5efafd):
 
 =======================  ========================  ========================
 Figure                   ss_cold, -40 C            ss_cold, 125 C
@@ -383,7 +383,8 @@ margin to full code in overload (below).
 
 The spectrum and the code against the Hall voltage are the model's, with
 the parameters of the first sample at ss_cold and 125 C (``make plots`` on
-commit 4e60162, whose sndr runs equal those of the sign-off run).
+the tree of commit 4e60162, whose sndr runs give the same figures as those
+of the sign-off run).
 The error against the corner's own DAC unit is the loop's, about +0.2% of
 reading from the first integrator's overshoot after each chop reversal,
 which the sine weight counts more than the lag before it.

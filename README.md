@@ -24,9 +24,9 @@ doc/design.rst describes the loop, the timing and the ports of every block.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` in a fresh clone of commit
-4e60162 with an empty HOME (`signoff run signoff/core.toml`, which ended in
+f5efafd with an empty HOME (`signoff run signoff/core.toml`, which ended in
 SIGNOFF PASS, then `signoff run signoff/wrachop.toml`, which ended in
-SIGNOFF PASS with no open item in `signoff/pending`). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by
+SIGNOFF PASS; `signoff/pending` lists only the missed stretch targets and the reading-error goal, which gate nothing). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by
 `layout/core.py`, and every bench that holds it simulates its extracted
 netlist, while the other blocks are schematics with estimated wire loads.
 signoff labels these rows "met on the schematic" because their benches also
@@ -90,14 +90,14 @@ the klayout module (`python3` when it is unset).
 Set up Python and run the whole channel at the typical corner, which draws
 the core, extracts it, prints the code read at a full-scale field against
 the code expected for it, and runs the model on the same input. It takes
-about half an hour on one core (28 to 33 minutes a corner in the CI run,
+about half an hour on one core (29 to 32 minutes a corner in the CI run,
 with every core busy):
 
     python3 -m pip install pytest numpy klayout && make channel
 
 Run the tests, which are the unit tests followed by `signoff run` on
-`signoff/core.toml` and on `signoff/wrachop.toml`. They took 55 minutes
-on 8 cores in the CI run above, and 367 CPU-minutes, so a machine of two
+`signoff/core.toml` and on `signoff/wrachop.toml`. They took 52 minutes
+on 8 cores in the CI run above, and 349 CPU-minutes, so a machine of two
 cores needs about three hours:
 
     make check
