@@ -229,14 +229,6 @@ def test_plate_offset_needs_four_phases():
         blocks.plate_offset([10e-3, -10e-3, 10e-3])
 
 
-def test_thermal_density():
-    # 1 kOhm at 27 C gives 4.07 nV/rtHz; the plate's 2.1 kOhm at 125 C gives 6.8
-    assert blocks.thermal_density(1e3, 27) == pytest.approx(4.070e-9, rel=1e-3)
-    assert blocks.thermal_density(2.1e3, 125) == pytest.approx(math.sqrt(4 * 1.380649e-23 * 398.15 * 2.1e3), rel=1e-12)
-    with pytest.raises(SimulationError):
-        blocks.thermal_density(-1e3, 27)
-
-
 def test_root_sum_square():
     assert blocks.root_sum_square(3e-9, 4e-9) == pytest.approx(5e-9)
     assert blocks.root_sum_square(24e-9) == pytest.approx(24e-9)

@@ -4,14 +4,12 @@ import cmath
 import math
 import time
 
-from bench import noise
-from wrachop import decks, ngspice, strips, therm
+from wrachop import decks, ngspice, noise, strips, therm
 from wrachop.model import NAMES
 
 ELEMENTS = 7
 COMPARATORS = 7
 VREF = 0.5
-BOLTZMANN = 1.380649e-23
 
 SERVO_GAIN = 1000
 LADDER_STEP = 8e-3
@@ -71,7 +69,7 @@ def parameters(where, folder):
 
     found = {"clock_period": decks.CLOCK} | front | summed | levels | retimed
     found["plate_offset"] = source["plate_offset"]
-    found["noise_density"] = root_sum_square(core, thermal_density(source["resistance"], where.temp))
+    found["noise_density"] = root_sum_square(core, noise.thermal_density(source["resistance"], where.temp))
     found["loop_delay"] = decks.CLOCK / 2 + retimed["dac_delay"] + summed["sample_delay"]
 
     result = {name: check(name, found[name]) for name in NAMES}
@@ -182,12 +180,6 @@ def plate_offset(readings):
     if len(readings) != 4:
         raise ngspice.SimulationError(f"{len(readings)} phases, not 4")
     return sum(value if phase % 2 == 0 else -value for phase, value in enumerate(readings)) / 4
-
-
-def thermal_density(resistance, temperature):
-    if not resistance > 0 or not temperature > -273.15:
-        raise ngspice.SimulationError(f"{resistance} Ohm at {temperature} C")
-    return math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * resistance)
 
 
 def root_sum_square(*densities):
@@ -589,6 +581,7 @@ def live_strips(netlist):
 
 
 def core_noise(where, resistance):
-    """Input noise density of the extracted core behind a noiseless source, with the chopper straight.
-    The crossed state reads within 0.05% of it at tt and ss_cold, so it is not run."""
+    """Input noise density of the extracted core, its own chopper included, behind the plate and
+    switchbox as a noiseless source, with the chopper straight. The crossed state reads within 0.05%
+    of it at tt and ss_cold, so it is not run."""
     return noise.density(where, resistance, True, live_strips(where.netlist.read_text()))
