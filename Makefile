@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches sndr logic flow
 
-.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch crossings datasheet plots rtl layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings datasheet plots rtl layout layout-png clean
 
 all: rtl layout test
 
@@ -33,6 +33,11 @@ record-codes: layout
 # overload with four mismatch samples at each corner, run once outside CI for the datasheet
 overload-mismatch: layout
 	signoff sim bench/mismatch.toml overload -j 4 --out build/signoff/mismatch
+
+# known inputs read back through the offset and gain benches at every corner, and the offset
+# without device bypass, run once outside CI for the datasheet (about 25 minutes on 8 cores)
+readback: layout
+	signoff sim bench/readback.toml offset_readback gain_readback --corner tt,ss_cold,ff_hot --out build/signoff/readback
 
 # each block's short bench at the crossings of the supply, temperature and passive ranges
 # that the signed-off corners leave out, run once outside CI (about 25 minutes)

@@ -1,17 +1,25 @@
+import dataclasses
 import sys
 
 import numpy
 
 from wrachop import decks, frontend, logic, ngspice, scale, strips, therm
 
-DRIFT_LIMIT = 10e-3
+# the reading takes ota1's virtual-ground error as it is, so V1 need only stay in its linear range
+# over the spin; a second pass runs only where the first drifts further
+DRIFT_LIMIT = 100e-3
 DRIFT_WINDOW = 32
 # ota1 keeps most of its gain out to 1.25 V differential at ss_cold
 SWING_LIMIT = 0.8
-# a third pass runs only where the second still drifts
-PASSES = 3
+PASSES = 2
 SAMPLE_BEFORE = 1e-9
 PROBED = ["v(v1p)", "v(v1n)", "v(xcore.vgp)", "v(xcore.vgn)"]
+# a known input of the order of the offset row, and 0.3% of full scale on top of each gain field
+KNOWN_OFFSET = 20e-6
+KNOWN_GAIN = 0.003
+# device bypass in the offset runs only, where it moves the reading by under 0.5 uV at every
+# corner (offset-readback runs the same spin without it)
+BYPASS = " bypass=1"
 
 
 def read_case(name):
@@ -99,42 +107,61 @@ def circuit(field, sources):
     ])
 
 
-def transient(field, elements, counts, stop):
+def transient(field, elements, counts, stop, currents, options):
     return "\n".join([
         circuit(field, drive(elements, counts)),
         ".ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xcore.vgp)=0.2 v(xcore.vgn)=0.2",
-        decks.OPTIONS,
-        ".save i(vhb) " + " ".join(PROBED),
+        options,
+        ".save i(vhb) " + " ".join(PROBED + currents),
         f".tran 0.1n {stop:.10g} 0 5n",
         f".meas tran ibias avg i(vhb) from={decks.spin_start():.10g} to={stop:.10g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata charge.txt " + " ".join(PROBED),
+        "wrdata charge.txt " + " ".join(PROBED + currents),
         "* in batch mode ngspice runs the analysis again after the control block unless it quits",
         "quit",
         ".endc",
     ])
 
 
-def run_pass(where, name, field, elements, counts):
+@dataclasses.dataclass
+class Pass:
+    """One transient of the front end, sampled at every clock of the lead-in and the spin."""
+    v1: list
+    grounds: list
+    inputs: list
+    dacs: list
+    ibias: float
+
+
+def run_pass(where, name, field, elements, counts, options):
     folder = where.folder / name
     folder.mkdir(exist_ok=True)
     stop = decks.launch(len(elements)) + 1e-9
-    text = ngspice.deck(where, f"front end, {name}", transient(field, elements, counts, stop), ["hall_plate"])
+    probes = strips.ground_currents(where.netlist.read_text())
+    currents = [vector for kind in ("input", "dac") for vector, _ in probes[kind]]
+    text = ngspice.deck(where, f"front end, {name}", transient(field, elements, counts, stop, currents, options), ["hall_plate"])
     found = ngspice.values(ngspice.run(text, "frontend", folder))
     (ibias,) = ngspice.need(found, "ibias")
 
-    times, columns = therm.read_columns(folder / "charge.txt", PROBED)
+    times, columns = therm.read_columns(folder / "charge.txt", PROBED + currents)
     instants = [decks.launch(record) - SAMPLE_BEFORE for record in range(len(elements) + 1)]
     if instants[-1] > times[-1]:
         raise ngspice.SimulationError(f"{name}: the run ends before the last sample")
-    sample = {key: numpy.interp(instants, times, values) for key, values in columns.items()}
-    # V' = V1 + V(VGP) - V(VGN) is the differential charge on C1 over C1
-    total = sample["v(v1p)"] - sample["v(v1n)"] + sample["v(xcore.vgp)"] - sample["v(xcore.vgn)"]
-    v1 = sample["v(v1p)"] - sample["v(v1n)"]
-    return list(total), list(v1), abs(ibias)
+    v1 = [late - early for late, early in zip(numpy.interp(instants, times, columns["v(v1p)"]),
+                                               numpy.interp(instants, times, columns["v(v1n)"]))]
+    ground = [late - early for late, early in zip(columns["v(xcore.vgp)"], columns["v(xcore.vgn)"])]
+    grounds = [value / decks.CLOCK for value in frontend.clock_integrals(times, ground, instants)]
+
+    def charge(kind):
+        total = numpy.zeros(len(times))
+        for vector, sign in probes[kind]:
+            total += sign * numpy.asarray(columns[vector])
+        return frontend.clock_integrals(times, list(total), instants)
+
+    return Pass(v1, grounds, charge("input"), charge("dac"), abs(ibias))
 
 
 def dc_input(where, name):
@@ -149,94 +176,103 @@ def dc_input(where, name):
     return -offset
 
 
-def difference(after, before):
-    return [late - early for late, early in zip(after, before)]
-
-
-def measure(where, case, unit, dc):
-    field = decks.CASES[case]
+def first_code(case, unit, dc, field):
+    """The recorded code with its held mean moved to this corner's DC input and its chopped part
+    to this corner's field, both in units of this corner's v_u."""
     rows = read_case(case)
     counts = [count for count, _, _ in rows]
-    weights = [weight for _, _, weight in rows]
     elements = [bin(word).count("1") for _, word, _ in rows]
     chop = [1 if (count >> 8) % 2 == 0 else -1 for count in counts]
-    k1 = frontend.k1(unit["r_in"], unit["source"], unit["c1"], decks.CLOCK)
     spin = slice(decks.LEAD, decks.LEAD + decks.SPIN)
-
-    # the recorded code balances the DC and the chopped field of its own corner; move both
-    # to this corner's before the first pass
     levels = [frontend.level(count) for count in elements[spin]]
     held = sum(levels) / decks.SPIN
     chopped = sum(sign * value for sign, value in zip(chop[spin], levels)) / decks.SPIN
     shifts = [(dc / unit["v_u"] - held + sign * (field / unit["v_u"] - chopped)) / 2 for sign in chop]
-    elements = frontend.corrected(elements, shifts)
+    return counts, [weight for _, _, weight in rows], frontend.corrected(elements, shifts)
 
-    # then what each pass shows, held and chopped, until V1 holds still
-    # one element more on one word lowers V1 on every later sample by this much, in the
-    # charge balance; from the third pass on, the two passes before measure it
-    model = -2 * k1 * unit["v_u"]
-    per_element = model
-    signs = [1, -1, 1, -1]
-    previous = None
+
+def measure(where, case, unit, dc, field, options=decks.OPTIONS, name=None):
+    """Input and loop readings of one spin, with the EMF the plate gave."""
+    name = name or case
+    counts, weights, elements = first_code(case, unit, dc, field)
+    spin = slice(decks.LEAD, decks.LEAD + decks.SPIN)
+    k1 = frontend.k1(unit["r_in"], unit["source"], unit["c1"], decks.CLOCK)
     for number in range(1, PASSES + 1):
-        charge, v1, ibias = run_pass(where, f"{case}_pass{number}", field, elements, counts)
-        signed = sum(frontend.step_rises(v1, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW))
-        drift = abs(signed)
-        print(f"{case}_pass{number}_drift_mv = {signed * 1e3:.3f}")
-        if number == PASSES or number > 1 and drift <= DRIFT_LIMIT:
+        run = run_pass(where, f"{name}_pass{number}", field, elements, counts, options)
+        drift = sum(frontend.step_rises(run.v1, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW))
+        print(f"{name}_pass{number}_drift_mv = {drift * 1e3:.3f}")
+        if abs(drift) <= DRIFT_LIMIT or number == PASSES:
             break
-        if previous:
-            since = difference(elements, previous[1])
-            per_element = frontend.element_gain(model, previous[0], signed, since, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
-            print(f"{case}_pass{number + 1}_element_gain = {per_element / model:.3f}")
-        previous = (signed, elements)
-        rises = frontend.step_rises(charge, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
-        held = sum(rises) / decks.SPIN
-        chopped = sum(sign * rise for sign, rise in zip(signs, rises)) / decks.SPIN
-        # what is left is a fraction of an element a step: first order adds it as lone
-        # elements, with no idle pairs whose transitions would add charge of their own
-        elements = frontend.corrected(elements, [-(held + sign * chopped) / per_element for sign in chop], order=1)
-        # the corrector resolves whole element-words, each worth several times the drift
-        # allowed; the remainder goes on one word of the last window
-        change = difference(elements, previous[1])
-        expected = signed + per_element * frontend.window_drift(change, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
-        elements, expected = frontend.place_remainder(elements, expected, per_element, decks.LEAD, decks.STEP, 4, DRIFT_WINDOW)
-        print(f"{case}_pass{number + 1}_expected_drift_mv = {expected * 1e3:.3f}")
+        # only the held mean is corrected: the chopped part is the reading itself
+        elements = frontend.corrected(elements, frontend.held_shift(drift, k1, unit["v_u"], decks.SPIN), order=1)
 
-    peak = max(map(abs, v1[spin]))
-    print(f"{case}_passes = {number}")
-    print(f"{case}_v1_drift_mv = {drift * 1e3:.3f}")
-    print(f"{case}_v1_peak_mv = {peak * 1e3:.1f}")
+    peak = max(map(abs, run.v1[spin]))
+    print(f"{name}_passes = {number}")
+    print(f"{name}_v1_drift_mv = {abs(drift) * 1e3:.3f}")
+    print(f"{name}_v1_peak_mv = {peak * 1e3:.1f}")
     if peak > SWING_LIMIT:
-        raise ngspice.SimulationError(f"{case}: V1 reaches {peak * 1e3:.0f} mV, out of its linear range")
-    if drift > DRIFT_LIMIT:
-        raise ngspice.SimulationError(f"{case}: V1 drifts {drift * 1e3:.1f} mV over the spin after {number} passes, more than {DRIFT_LIMIT * 1e3:g} mV")
+        raise ngspice.SimulationError(f"{name}: V1 reaches {peak * 1e3:.0f} mV, out of its linear range")
+    if abs(drift) > DRIFT_LIMIT:
+        raise ngspice.SimulationError(f"{name}: V1 drifts {abs(drift) * 1e3:.1f} mV over the spin after {number} passes, more than {DRIFT_LIMIT * 1e3:g} mV")
 
-    # the input from the charge on C1, weighted by the demodulator's own weights over the spin
+    r_total = 2 * unit["r_in"] + unit["source"]
+    applied = frontend.input_reading(weights[spin], run.inputs[spin], run.grounds[spin], r_total, decks.CLOCK)
     levels = [frontend.level(count) for count in elements[spin]]
-    value = frontend.reading(levels, weights[spin], frontend.steps(charge[decks.LEAD:]), k1, unit["v_u"])
-    emf = field * ibias / 200e-6
-    return value, emf
+    loop = frontend.loop_reading(levels, weights[spin], run.inputs[spin], run.dacs[spin], run.grounds[spin],
+                                 r_total, unit["strip"] * scale.R_E_STRIPS, unit["v_u"], decks.CLOCK)
+    return Reading(applied, loop, field * run.ibias / 200e-6)
+
+
+@dataclasses.dataclass
+class Reading:
+    applied: float
+    loop: float
+    emf: float
+
+
+def gain(where, unit, dc, scale_by=1.0, suffix=""):
+    plus, minus = [measure(where, case, unit, dc, scale_by * decks.CASES[case], name=case + suffix) for case in ("plus", "minus")]
+    return (plus.loop - minus.loop) / (plus.emf - minus.emf), plus, minus
 
 
 def main():
     where = ngspice.corner()
-    if sys.argv[1:] not in (["offset"], ["gain"]):
-        raise ngspice.SimulationError("give offset or gain")
+    modes = ("offset", "offset-readback", "gain", "gain-readback")
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        raise ngspice.SimulationError(f"give one of {', '.join(modes)}")
+    mode = sys.argv[1]
     # kind models does not say which netlist a command bench ran, so the bench checks its core
     print(f"core_strips = {strips.extracted(where.netlist.read_text())}")
     unit = scale.unit_scale(where, where.folder)
     dc = dc_input(where, "dc")
     print(f"dc_input_mv = {dc * 1e3:.4f}")
-    if sys.argv[1] == "offset":
-        value, _ = measure(where, "zero", unit, dc)
-        print(f"offset_uv = {abs(value) * 1e6:.3f}")
-        print(f"offset_signed_uv = {value * 1e6:.3f}")
-    else:
-        (plus, emf_plus), (minus, emf_minus) = [measure(where, case, unit, dc) for case in ("plus", "minus")]
-        gain = (plus - minus) / (emf_plus - emf_minus)
-        print(f"gain = {gain:.6f}")
-        print(f"gain_error_pct = {abs(gain - 1) * 100:.4f}")
+
+    if mode.startswith("offset"):
+        zero = measure(where, "zero", unit, dc, 0.0, decks.OPTIONS + BYPASS)
+        print(f"offset_uv = {abs(zero.applied) * 1e6:.3f}")
+        print(f"offset_signed_uv = {zero.applied * 1e6:.3f}")
+        # the DAC's share in this one code, a term of its mismatch that the loop's own code
+        # does not repeat from spin to spin; printed, not added
+        print(f"dac_term_uv = {(zero.loop - zero.applied) * 1e6:.3f}")
+        if mode == "offset-readback":
+            known = measure(where, "zero", unit, dc, KNOWN_OFFSET, decks.OPTIONS + BYPASS, name="known")
+            exact = measure(where, "zero", unit, dc, 0.0, name="exact")
+            error = known.applied - zero.applied - known.emf
+            print(f"known_emf_uv = {known.emf * 1e6:.4f}")
+            print(f"readback_error_signed_uv = {error * 1e6:.4f}")
+            print(f"readback_error_uv = {abs(error) * 1e6:.4f}")
+            print(f"bypass_shift_uv = {abs(zero.applied - exact.applied) * 1e6:.4f}")
+        return
+
+    value, plus, minus = gain(where, unit, dc)
+    print(f"gain = {value:.6f}")
+    print(f"gain_error_pct = {abs(value - 1) * 100:.4f}")
+    print(f"input_gain = {(plus.applied - minus.applied) / (plus.emf - minus.emf):.6f}")
+    if mode == "gain-readback":
+        # fields 0.3% larger must read as 0.3% more input, at the same gain
+        scaled, _, _ = gain(where, unit, dc, 1 + KNOWN_GAIN, "_scaled")
+        print(f"scaled_gain = {scaled:.6f}")
+        print(f"gain_readback_error_pct = {abs(scaled - value) * 100:.4f}")
 
 
 if __name__ == "__main__":

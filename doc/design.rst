@@ -138,6 +138,50 @@ DAC is an NMOS device with at least 1 V of gate drive at 1.62 V. VCM is
 VDDA / 2 from the bias block. Both integrator outputs, the quantizer sum node
 and the ladder taps sit at VCM.
 
+Front-end benches
+-----------------
+
+The offset and gain benches hold the plate, switchbox, chopper and the
+extracted core, with the DAC driven open loop by a code recorded from the
+whole channel at tt (tests/cases). An operating-point search on the same
+devices, with phase 0 held, finds the DC input that the DAC must cancel, and
+the code's held mean and its chopped part are moved to that DC and to the
+corner's field in units of the corner's v_u. One transient of the lead-in and
+one spin follows.
+
+The reading is the sine-weighted sum over the spin of the input that entered
+the first integrator in each clock. The currents of the 18 R_in strips into
+the virtual grounds are integrated over the clock, and the differential
+charge q_in gives the input seen through R_total = 2 R_in + R_source as
+
+    Vin = R_total q_in / 2T + Vd
+
+where Vd is the clock's mean of V(VGP) - V(VGN). ota1 holds its virtual
+grounds only to within its velocity error, a few millivolts while C1
+charges, and Vd takes its share of every clock's current. Taken this way
+the reading needs neither C1 nor ota1's gain, and it does not depend on the
+code that drives the DAC, so one pass is enough. A second pass, with the
+held mean of the code corrected, runs only where V1 drifts more than 100 mV
+over the spin, and every run fails if V1 still drifts more or leaves 0.8 V.
+
+The offset row takes this input reading. The DAC is outside the chopper, so
+at zero field its code has the same statistics in both chopper states and
+its mismatch adds no offset, only a term that one code carries and the next
+spin's code does not repeat. The offset bench prints that term of its code
+as ``dac_term_uv`` and leaves it out of the offset.
+
+The gain bench takes what the loop would read of the same clocks, because
+the gain depends on the DAC's elements and on the delay of its chains:
+
+    D = sum of w (L v_u + R_total (q_in + q_dac) / 2T + (1 + 3.5 R_total / R_e) Vd) / sum of |w|
+
+where q_dac is the DAC's charge, integrated from the last strip of each DAC
+resistor, and the last term adds back Vd to the input and to the seven
+element resistors R_e on each virtual ground. The gain is the difference of
+the readings at +15 mV and -15 mV over the difference of the Hall EMFs.
+Device bypass runs in the offset bench only, where it moves the reading by
+less than 0.5 uV (``make readback``).
+
 Model
 -----
 

@@ -24,18 +24,18 @@ the fix and what covers it in this project.
        sine-weighted ramp reads as 20 to 50 uV of false offset.
      - serious
      - An operating-point search on the same devices finds the DC the DAC
-       must cancel, and the code's mean and chopped part are moved to it and
-       to the field of the corner through a second-order error-feedback
-       corrector. A first pass measures the rise of V1 over each step, and a
-       second (a third where needed) adds what is left through a first-order
-       corrector, which adds a small shift as lone elements where second
-       order idles in pairs; the fraction of an element-word that it cannot
-       resolve goes on one word of the last averaging window. The charge is read from V1 and the
-       virtual-ground voltage together. The bench fails if V1 still drifts
-       more than 10 mV over the spin.
+       must cancel, and the code's held mean and chopped part are moved to
+       it and to the field of the corner. The bench reads the input where it
+       enters the first integrator, from the currents of the R_in strips and
+       the mean virtual-ground difference of each clock, so neither ota1's
+       gain nor the code's balance enters the reading. A second pass, which
+       corrects the held mean only, runs where V1 drifts more than 100 mV
+       over the spin, and the bench fails if V1 still drifts more or leaves
+       0.8 V.
      - ``bench/frontend.py`` prints ``*_v1_drift_mv`` and ``*_passes``;
-       ``tests/test_frontend.py`` checks the corrector's mean, the drift
-       estimate and the placement of the remainder
+       ``make readback`` reads a known 20 uV back against the zero-field run
+       of each sample at every corner; ``tests/test_frontend.py`` checks the
+       readings and the corrector's mean
    * - DR-2
      - The open integrator has no DC operating point in a noise run, so ota1
        sits at a rail.

@@ -185,6 +185,41 @@ The sign-off goal on the live weights named a figure that no row used, and
 a goal sees only the figures of rows, so the run failed with no figure. The
 check is now a row of the project's own configuration, ``weight_slips``.
 
+Offset bench accuracy
+---------------------
+
+A known input of 20 uV, added to the zero-field case and read back against
+the zero-field run of the same mismatch sample at tt, came back with about
+2.4 uV of scatter between samples, where the offset budget gives the bench
+0.5 uV. The reading took the input of each clock as the DAC level plus the
+rise of V' = V1 + V(VGP) - V(VGN) over K1, and two terms of it followed
+whatever the code left on C1. First, ota1 holds its virtual grounds only to
+within its velocity error, and V(VGP) - V(VGN) is -4.5 to +2.2 mV at the
+sampling instants while C1 charges at the DAC's levels. That voltage takes
+its share of every clock's current, from the input and, by 3.5 R_total / R_e,
+from the DAC, and the reading did not add it back. Second, C1 came from the
+scale deck's two MIM capacitors (3.78 pF), while the extracted core adds
+0.17 pF of wiring from each virtual ground to the opposite output, so K1 was
+4.5% high. Both terms vanish only while the code balances the input in
+every step. The passes after the first corrected the chopped part of the
+code from 32-word window means of a V1 that wanders by +-250 mV with the
+code's quantization noise, so they put several microvolts of chopped
+imbalance into the code, and the two terms moved the reading by up to 7 uV
+between passes. Sample 5 at tt read -0.21, -7.36 and +0.20 uV in its three
+passes, and sample 6, with 1 mV of drift left, read -4.87 uV.
+
+Adding back the virtual-ground share cut that movement to about 1.5 uV, and a
+fit of the rest pointed at a coefficient 30% larger, which the missing
+wiring capacitance explains. The bench now reads the input where it enters
+the integrator: the currents of the R_in strips, integrated over each clock
+and seen through R_total, plus the clock's mean virtual-ground difference.
+This needs neither C1 nor ota1's gain. In two passes with different codes the
+same sample read -0.137 and -0.141 uV, and a known 20 uV read back within
+0.12 uV in four samples at tt, at up to 95 mV of drift. The gain bench reads
+the DAC's charge from the last strip of each DAC resistor the same way. Only
+one pass is run, and a second, which corrects the held mean of the code and
+never its chopped part, only where V1 drifts more than 100 mV.
+
 Resistor strips
 ---------------
 
@@ -338,8 +373,10 @@ comparator offsets take the margin to full code in overload (see Overload
 with mismatch). A larger preamplifier pair in the comparator would serve
 both and is not built.
 
-The noise bench takes the source resistance of the plate and switches from
+The noise bench took the source resistance of the plate and switches from
 the scale deck, which measures it after a schematic chopper, while its own
-core holds the extracted chopper. Its source is therefore about 60 Ohm too
-large in about 20 kOhm of loop resistance. The error is a fraction of a
-percent of the density, and it was left.
+core holds the extracted chopper, so the chopper was counted twice: 144 Ohm
+at tt and 128 Ohm at ff_hot (two switches in series, one a side) in about
+20 kOhm of loop resistance. The noise bench now reads the plate and switchbox
+alone (2588 Ohm at tt and 125 C, against 2731 Ohm before), and the density at
+tt and 125 C fell from 28.302 to 28.283 nV/rtHz.

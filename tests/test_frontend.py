@@ -15,44 +15,6 @@ def test_sine_step_sum():
     assert sum(SINE) == 20706
 
 
-def test_reading_of_a_chopped_level():
-    weights = spin_weights()
-    chop = [1 if (index // 256) % 2 == 0 else -1 for index in range(1024)]
-    levels = [3 * sign for sign in chop]
-    assert frontend.reading(levels, weights, [0.0] * 1024, 2.5, 9e-3) == pytest.approx(27e-3, rel=1e-9)
-
-
-def test_reading_keeps_sign_and_scale_of_charge():
-    weights = spin_weights()
-    chop = [1 if (index // 256) % 2 == 0 else -1 for index in range(1024)]
-    # a charge step of K1 * 1 mV per clock, chopped, reads as 1 mV, and the opposite sign as -1 mV
-    k1 = 2.5
-    up = frontend.reading([0] * 1024, weights, [k1 * 1e-3 * sign for sign in chop], k1, 9e-3)
-    down = frontend.reading([0] * 1024, weights, [-k1 * 1e-3 * sign for sign in chop], k1, 9e-3)
-    assert up == pytest.approx(1e-3, rel=1e-9)
-    assert down == pytest.approx(-1e-3, rel=1e-9)
-
-
-def test_reading_rejects_dc():
-    weights = spin_weights()
-    assert abs(frontend.reading([5] * 1024, weights, [0.01] * 1024, 2.5, 9e-3)) < 1e-15
-
-
-def test_reading_rejects_bad_input():
-    with pytest.raises(ValueError):
-        frontend.reading([1, 1], [1], [0, 0], 2.5, 9e-3)
-    with pytest.raises(ValueError):
-        frontend.reading([1], [1], [0], 0, 9e-3)
-    with pytest.raises(ValueError):
-        frontend.reading([], [], [], 2.5, 9e-3)
-
-
-def test_steps():
-    assert frontend.steps([0.0, 1.0, 3.0]) == [1.0, 2.0]
-    with pytest.raises(ValueError):
-        frontend.steps([1.0])
-
-
 @pytest.mark.parametrize("shift", [0.3, -0.3, 0.07, -0.61])
 def test_corrector_adds_its_mean(shift):
     code = [3, 4] * 2048
@@ -144,64 +106,6 @@ def test_corrector_needs_a_shift_a_word():
         frontend.corrected([3, 3, 3], [0.1, 0.1])
 
 
-def test_window_drift_of_one_word():
-    # a word of the spin moves the end window whole; a word before both windows moves neither
-    delta = [0] * 1280
-    delta[300] = 1
-    assert frontend.window_drift(delta, 256, 256, 4, 32) == pytest.approx(1.0)
-    delta = [0] * 1280
-    delta[100] = -2
-    assert frontend.window_drift(delta, 256, 256, 4, 32) == pytest.approx(0.0)
-    # a word in the lead-in window moves the end window whole and the lead-in mean by the
-    # fraction of its window that follows it
-    delta = [0] * 1280
-    delta[256 - 9] = 1
-    assert frontend.window_drift(delta, 256, 256, 4, 32) == pytest.approx(1 - 8 / 32)
-
-
-def test_window_drift_rejects_short_input():
-    with pytest.raises(ValueError):
-        frontend.window_drift([0] * 1000, 256, 256, 4, 32)
-    with pytest.raises(ValueError):
-        frontend.window_drift([0] * 1280, 256, 256, 4, 0)
-
-
-@pytest.mark.parametrize("drift,gain", [(12e-3, -53e-3), (-12e-3, -53e-3), (30e-3, 53e-3), (-20e-3, 53e-3)])
-def test_remainder_cancels_a_fraction_of_an_element(drift, gain):
-    code = [3] * 1280
-    out, left = frontend.place_remainder(code, drift, gain, 256, 256, 4, 32)
-    assert abs(left) <= abs(gain) / 32 / 2 + 1e-12
-    changed = [index for index in range(1280) if out[index] != code[index]]
-    assert len(changed) == 1 and 1280 - 33 <= changed[0] < 1280
-    # the model of the windows agrees with the drift it claims to leave
-    delta = [after - before for after, before in zip(out, code)]
-    assert drift + gain * frontend.window_drift(delta, 256, 256, 4, 32) == pytest.approx(left)
-    # more elements where the gain and the drift have the same sign
-    assert (out[changed[0]] - 3) * drift * gain < 0
-
-
-def test_remainder_leaves_a_still_code_alone():
-    code = [3] * 1280
-    out, left = frontend.place_remainder(code, 0.2e-3, -53e-3, 256, 256, 4, 32)
-    assert out == code and left == 0.2e-3
-
-
-def test_remainder_keeps_the_code_in_range():
-    out, _ = frontend.place_remainder([7] * 1280, 20e-3, -53e-3, 256, 256, 4, 32)
-    assert max(out) == 7
-    out, _ = frontend.place_remainder([0] * 1280, -20e-3, -53e-3, 256, 256, 4, 32)
-    assert min(out) == 0
-
-
-def test_remainder_rejects_bad_input():
-    with pytest.raises(ValueError):
-        frontend.place_remainder([3] * 1000, 1e-3, -53e-3, 256, 256, 4, 32)
-    with pytest.raises(ValueError):
-        frontend.place_remainder([3] * 1280, 1e-3, 0.0, 256, 256, 4, 32)
-    with pytest.raises(ValueError):
-        frontend.place_remainder([3] * 1280, float("nan"), -53e-3, 256, 256, 4, 32)
-
-
 @pytest.mark.parametrize("shift", [0.0005, -0.0005])
 def test_first_order_adds_a_small_shift_as_lone_elements(shift):
     code = [3, 4] * 640
@@ -238,29 +142,122 @@ def lone(words, sign):
     return change
 
 
-def test_element_gain_from_two_passes():
-    # two elements fewer in the spin moved the drift from -100 mV to -20 mV: 40 mV an element
-    change = lone([400, 900], -1)
-    gain = frontend.element_gain(-53e-3, -100e-3, -20e-3, change, 256, 256, 4, 32)
-    assert gain == pytest.approx(-40e-3)
-    # the same with the signs the other way round
-    gain = frontend.element_gain(-53e-3, 100e-3, 20e-3, lone([400, 900], 1), 256, 256, 4, 32)
-    assert gain == pytest.approx(-40e-3)
+CHOP = [1 if (index // 256) % 2 == 0 else -1 for index in range(1024)]
+CLOCK = 97.65625e-9
+R_TOTAL = 20.7e3
 
 
-def test_element_gain_falls_back_to_the_model():
-    # too small a change to tell
-    assert frontend.element_gain(-53e-3, -10e-3, -5e-3, [0] * 1280, 256, 256, 4, 32) == -53e-3
-    # a step the wrong way, or far too large, is not believed
-    change = lone([400, 900], -1)
-    assert frontend.element_gain(-53e-3, -100e-3, -150e-3, change, 256, 256, 4, 32) == -53e-3
-    assert frontend.element_gain(-53e-3, -100e-3, 200e-3, change, 256, 256, 4, 32) == -53e-3
+def test_weighted_sum_of_a_chopped_value():
+    assert frontend.weighted(spin_weights(), [3e-3 * sign for sign in CHOP]) == pytest.approx(3e-3, rel=1e-12)
+    assert frontend.weighted(spin_weights(), [-3e-3 * sign for sign in CHOP]) == pytest.approx(-3e-3, rel=1e-12)
+    assert abs(frontend.weighted(spin_weights(), [5.0] * 1024)) < 1e-12
 
 
-def test_element_gain_rejects_bad_input():
+def test_weighted_rejects_bad_input():
     with pytest.raises(ValueError):
-        frontend.element_gain(0.0, -1e-3, 1e-3, [0] * 1280, 256, 256, 4, 32)
+        frontend.weighted([1, 2], [1.0])
     with pytest.raises(ValueError):
-        frontend.element_gain(-53e-3, float("nan"), 1e-3, [0] * 1280, 256, 256, 4, 32)
+        frontend.weighted([], [])
     with pytest.raises(ValueError):
-        frontend.element_gain(-53e-3, -1e-3, 1e-3, [0] * 100, 256, 256, 4, 32)
+        frontend.weighted([0, 0], [1.0, 2.0])
+
+
+def test_input_reading_of_a_known_input():
+    # 20 uV chopped through R_total gives 2T * 20 uV / R_total of differential charge a clock
+    charges = [2 * CLOCK * 20e-6 * sign / R_TOTAL for sign in CHOP]
+    reading = frontend.input_reading(spin_weights(), charges, [0.0] * 1024, R_TOTAL, CLOCK)
+    assert reading == pytest.approx(20e-6, rel=1e-9)
+    flipped = frontend.input_reading(spin_weights(), [-charge for charge in charges], [0.0] * 1024, R_TOTAL, CLOCK)
+    assert flipped == pytest.approx(-20e-6, rel=1e-9)
+
+
+def test_input_reading_adds_back_the_virtual_ground():
+    # a virtual ground 5 uV up in the straight steps takes 5 uV from the current there
+    grounds = [5e-6 * sign for sign in CHOP]
+    charges = [2 * CLOCK * (20e-6 - 5e-6) * sign / R_TOTAL for sign in CHOP]
+    assert frontend.input_reading(spin_weights(), charges, grounds, R_TOTAL, CLOCK) == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_input_reading_rejects_bad_input():
+    with pytest.raises(ValueError):
+        frontend.input_reading(spin_weights(), [0.0] * 1024, [0.0] * 1023, R_TOTAL, CLOCK)
+    with pytest.raises(ValueError):
+        frontend.input_reading(spin_weights(), [0.0] * 1024, [0.0] * 1024, 0.0, CLOCK)
+
+
+def test_loop_reading_of_a_balanced_code():
+    # levels of +3 and -3 with the chop, and a DAC that cancels them exactly, read 3 v_u
+    v_u, r_e = 9e-3, 63 * 9.2e3
+    levels = [3 * sign for sign in CHOP]
+    inputs = [2 * CLOCK * 3 * v_u * sign / R_TOTAL for sign in CHOP]
+    dacs = [-charge for charge in inputs]
+    reading = frontend.loop_reading(levels, spin_weights(), inputs, dacs, [0.0] * 1024, R_TOTAL, r_e, v_u, CLOCK)
+    assert reading == pytest.approx(27e-3, rel=1e-9)
+
+
+def test_loop_reading_takes_the_charge_left_on_c1():
+    # a DAC 1% short of its levels leaves 1% of the input on C1, which the reading keeps
+    v_u, r_e = 9e-3, 63 * 9.2e3
+    levels = [3 * sign for sign in CHOP]
+    inputs = [2 * CLOCK * 3 * v_u * sign / R_TOTAL for sign in CHOP]
+    dacs = [-0.99 * charge for charge in inputs]
+    reading = frontend.loop_reading(levels, spin_weights(), inputs, dacs, [0.0] * 1024, R_TOTAL, r_e, v_u, CLOCK)
+    assert reading == pytest.approx(27e-3 * 1.01, rel=1e-9)
+
+
+def test_loop_reading_adds_back_the_share_of_seven_elements():
+    # a virtual-ground difference Vd takes Vd from the input and (7/2) R_total / R_e Vd from the DAC
+    v_u, r_e = 9e-3, 63 * 9.2e3
+    ground = 2e-3
+    share = 3.5 * R_TOTAL / r_e
+    levels = [1] * 1024
+    inputs = [2 * CLOCK * (v_u - ground) / R_TOTAL] * 1024
+    dacs = [-2 * CLOCK * (v_u + share * ground) / R_TOTAL] * 1024
+    weights = [1] * 1024
+    reading = frontend.loop_reading(levels, weights, inputs, dacs, [ground] * 1024, R_TOTAL, r_e, v_u, CLOCK)
+    assert reading == pytest.approx(v_u, rel=1e-9)
+
+
+def test_loop_reading_rejects_bad_input():
+    with pytest.raises(ValueError):
+        frontend.loop_reading([1] * 3, [1] * 3, [0.0] * 3, [0.0] * 2, [0.0] * 3, R_TOTAL, 5e5, 9e-3, CLOCK)
+    with pytest.raises(ValueError):
+        frontend.loop_reading([1] * 3, [1] * 3, [0.0] * 3, [0.0] * 3, [0.0] * 3, R_TOTAL, -5e5, 9e-3, CLOCK)
+
+
+def test_clock_integrals_of_known_waveforms():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    # a ramp of slope 2 integrates to 1, 3, 5, 7 over the unit intervals
+    assert frontend.clock_integrals(times, [0.0, 2.0, 4.0, 6.0, 8.0], [0.0, 1.0, 2.0, 3.0, 4.0]) == pytest.approx([1, 3, 5, 7])
+    # instants between points take the interpolated running integral
+    assert frontend.clock_integrals(times, [1.0] * 5, [0.5, 2.5, 3.0]) == pytest.approx([2.0, 0.5])
+    # a negative pulse keeps its sign
+    assert frontend.clock_integrals(times, [0.0, -1.0, -1.0, 0.0, 0.0], [0.0, 2.0, 4.0]) == pytest.approx([-1.5, -0.5])
+
+
+def test_clock_integrals_reject_bad_input():
+    with pytest.raises(ValueError):
+        frontend.clock_integrals([0.0, 1.0], [0.0], [0.0, 1.0])
+    with pytest.raises(ValueError):
+        frontend.clock_integrals([0.0, 1.0, 1.0], [0.0] * 3, [0.0, 1.0])
+    with pytest.raises(ValueError):
+        frontend.clock_integrals([0.0, 1.0], [0.0, 0.0], [0.0, 2.0])
+
+
+def test_held_shift_of_a_drift():
+    # V1 rising 90 mV over 1024 words at K1 = 2.5 and v_u = 9 mV wants 0.00195 elements more a word
+    assert frontend.held_shift(90e-3, 2.5, 9e-3, 1024) == pytest.approx(90e-3 / (2 * 2.5 * 9e-3 * 1024), rel=1e-12)
+    assert frontend.held_shift(-90e-3, 2.5, 9e-3, 1024) == pytest.approx(-0.001953, rel=1e-3)
+    code = [3, 4] * 512
+    out = frontend.corrected(code, frontend.held_shift(0.8, 2.5, 9e-3, 1024), order=1)
+    assert sum(out) - sum(code) == pytest.approx(0.8 / (2 * 2.5 * 9e-3), abs=1)
+
+
+def test_held_shift_rejects_bad_input():
+    with pytest.raises(ValueError):
+        frontend.held_shift(float("nan"), 2.5, 9e-3, 1024)
+    with pytest.raises(ValueError):
+        frontend.held_shift(0.01, 0.0, 9e-3, 1024)
+    with pytest.raises(ValueError):
+        frontend.held_shift(0.01, 2.5, 9e-3, 0)
+

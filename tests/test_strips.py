@@ -1,6 +1,6 @@
 import pytest
 
-from wrachop.strips import StripError, core_strips, extracted, group, silent
+from wrachop.strips import StripError, core_strips, extracted, ground_currents, group, silent
 
 MODEL = "VSSA sky130_fd_pr__res_high_po_0p35 l=81.9"
 
@@ -73,3 +73,27 @@ def test_schematic_core_is_not_taken_for_extracted():
                            + [".ends core_rin"])
     with pytest.raises(StripError):
         extracted(schematic)
+
+
+def test_ground_currents_count_into_each_virtual_ground():
+    found = ground_currents(netlist())
+    assert len(found["input"]) == 18 and len(found["dac"]) == 14
+    # every strip here runs towards its virtual ground, so P counts plus and N minus
+    signs = {vector: sign for vector, sign in found["input"] + found["dac"]}
+    assert signs["@r.xcore.x0.x0.rbody[i]"] == 1
+    assert sum(sign for _, sign in found["input"]) == 0
+    assert sorted({sign for _, sign in found["dac"]}) == [-1, 1]
+    # the DAC's strip is the one on the virtual ground, the last of its chain
+    assert "@r.xcore.x15.x0.rbody[i]" in signs and "@r.xcore.x9.x0.rbody[i]" not in signs
+
+
+def test_ground_currents_follow_a_strip_drawn_the_other_way():
+    text = netlist().replace("X0 cp vgp", "X0 vgp cp")
+    signs = dict(ground_currents(text)["input"])
+    assert signs["@r.xcore.x0.x0.rbody[i]"] == -1 and signs["@r.xcore.x1.x0.rbody[i]"] == 1
+
+
+def test_ground_currents_need_the_core():
+    with pytest.raises(StripError):
+        ground_currents(netlist(r_in=8))
+

@@ -1,35 +1,75 @@
 """Charge balance of the first integrator over one spin, and the code that drives the DAC open loop.
 
-Over clock n the differential charge on C1 grows by (T / R_total) (Vin - L v_u),
-where L is the DAC level. With V' = V1 + (V(VGP) - V(VGN)), the charge is C1 V' / 2,
-so the input of clock n is L v_u + dV'_n / K1 with K1 = 2T / (R_total C1). The
-front end reads the input as the sine-weighted sum of those terms over a spin.
+Over clock n the input delivers the differential charge q_in into the virtual
+grounds and the DAC q_dac. With R_total = 2 R_in + R_source, the input seen
+through R_total is Vin = R_total q_in / 2T + Vd, where Vd is the clock's mean
+of V(VGP) - V(VGN): ota1 holds its virtual grounds only to within its velocity
+error, several millivolts while C1 charges, and that voltage takes its share
+of every clock's current. The DAC's output is taken likewise, less its own
+share of Vd. The front end reads the input as the sine-weighted sum of those
+terms over a spin.
 """
 
-import itertools
+import bisect
 import math
 
 LEVELS = 7
 
 
-def reading(levels, weights, dv, k1, v_u):
-    """Input-referred reading in volts. levels: 2n - 7 per word; dv: rise of V' over each word's clock."""
-    if not (len(levels) == len(weights) == len(dv)) or not levels:
-        raise ValueError(f"{len(levels)} levels, {len(weights)} weights and {len(dv)} charge steps")
-    if k1 <= 0 or v_u <= 0:
-        raise ValueError(f"K1 {k1} and v_u {v_u} must be positive")
+def weighted(weights, values):
+    """Sum of weights times values over the sum of the weights' magnitudes."""
+    if len(weights) != len(values) or not weights:
+        raise ValueError(f"{len(weights)} weights and {len(values)} values")
     total = sum(abs(weight) for weight in weights)
     if total == 0:
         raise ValueError("every weight is zero")
-    inputs = [level * v_u + step / k1 for level, step in zip(levels, dv)]
-    return sum(weight * value for weight, value in zip(weights, inputs)) / total
+    return sum(weight * value for weight, value in zip(weights, values)) / total
 
 
-def steps(samples):
-    """Rise of a sampled waveform over each interval between samples."""
-    if len(samples) < 2:
-        raise ValueError("two samples at least")
-    return [later - earlier for earlier, later in zip(samples, samples[1:])]
+def input_reading(weights, charges, grounds, r_total, clock):
+    """Input-referred reading in volts: the input charge q_in of each clock seen through R_total,
+    plus the clock's mean virtual-ground difference, sine-weighted over the spin."""
+    if len(charges) != len(grounds):
+        raise ValueError(f"{len(charges)} charges and {len(grounds)} virtual-ground means")
+    if not r_total > 0 or not clock > 0:
+        raise ValueError(f"R_total {r_total} and clock {clock} must be positive")
+    return weighted(weights, [r_total * charge / (2 * clock) + ground for charge, ground in zip(charges, grounds)])
+
+
+def loop_reading(levels, weights, inputs, dacs, grounds, r_total, r_e, v_u, clock):
+    """What the loop would read of the same clocks: the demodulated levels plus the charge left on C1
+    (q_in + q_dac), with the virtual-ground difference added back to the input and to each DAC
+    element, whose seven resistors R_e take (7/2) R_total / R_e of the input's share."""
+    if not len(levels) == len(inputs) == len(dacs) == len(grounds):
+        raise ValueError(f"{len(levels)} levels, {len(inputs)} input and {len(dacs)} DAC charges, {len(grounds)} grounds")
+    if not all(value > 0 for value in (r_total, r_e, v_u, clock)):
+        raise ValueError("R_total, R_e, v_u and the clock must be positive")
+    share = 1 + LEVELS / 2 * r_total / r_e
+    return weighted(weights, [level * v_u + r_total * (into + back) / (2 * clock) + share * ground
+                              for level, into, back, ground in zip(levels, inputs, dacs, grounds)])
+
+
+def clock_integrals(times, values, instants):
+    """Integral of a sampled waveform over each interval between instants, by the trapezoid rule."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError(f"{len(times)} times and {len(values)} values")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times must rise")
+    if len(instants) < 2 or instants[0] < times[0] or instants[-1] > times[-1]:
+        raise ValueError("the instants must lie within the waveform")
+    running = [0.0]
+    for index in range(1, len(times)):
+        running.append(running[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
+    ends = [_interpolate(times, running, instant) for instant in instants]
+    return [later - earlier for earlier, later in zip(ends, ends[1:])]
+
+
+def _interpolate(times, values, instant):
+    index = bisect.bisect_right(times, instant)
+    if index >= len(times):
+        return values[-1]
+    earlier, later = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (instant - earlier) / (later - earlier)
 
 
 def corrected(elements, shifts, order=2):
@@ -85,50 +125,10 @@ def k1(r_in, source, c1, clock):
     return 2 * clock / (total * c1)
 
 
-def window_drift(delta, lead, step, steps, window):
-    """Change in the summed step rises of a spin that a change of delta[n] elements on word n gives,
-    in element-words: the mean of the cumulated change over the last window of the spin less that
-    over the last window of the lead-in. Sample m is taken before word m, so it holds words 0 to m - 1."""
-    end = lead + step * steps
-    if len(delta) < end:
-        raise ValueError(f"{len(delta)} words for a lead-in of {lead} and {steps} steps of {step}")
-    cumulated = [0.0, *itertools.accumulate(delta[:end])]
-    return sum(step_rises(cumulated, lead, step, steps, window))
+def held_shift(drift, k1, v_u, words):
+    """Elements to add to every word so that V1 no longer drifts over that many words: one element
+    more on a word lowers V1 by 2 K1 v_u."""
+    if not all(math.isfinite(value) for value in (drift, k1, v_u)) or k1 <= 0 or v_u <= 0 or words <= 0:
+        raise ValueError(f"drift {drift}, K1 {k1}, v_u {v_u} and {words} words")
+    return drift / (2 * k1 * v_u * words)
 
-
-def place_remainder(elements, drift, gain, lead, step, steps, window):
-    """One element more or less on one word of the spin's last window, or none, whichever leaves
-    the least drift: drift + gain * window_drift. A whole element-word moves V1 by |gain|, far more
-    than the drift allowed; on word n of the last window it moves the window's mean by the
-    fraction of the window that follows it. Returns the code and the drift it should leave."""
-    end = lead + step * steps
-    if len(elements) < end or not 0 < window <= step:
-        raise ValueError(f"{len(elements)} words for a spin ending at word {end} and a window of {window}")
-    if not (math.isfinite(drift) and math.isfinite(gain)) or gain == 0:
-        raise ValueError(f"drift {drift} and gain {gain} must be finite, the gain not zero")
-    best, left = list(elements), drift
-    for word in range(end - window - 1, end - 1):
-        fraction = (end - 1 - word) / window
-        for change in (-1, 1):
-            if not 0 <= elements[word] + change <= LEVELS:
-                continue
-            after = drift + gain * change * fraction
-            if abs(after) < abs(left):
-                best, left = list(elements), after
-                best[word] += change
-    return best, left
-
-
-def element_gain(model, before, after, change, lead, step, steps, window):
-    """V1 drift per element-word, from two passes: the change in drift over the change in
-    window_drift that the code change between them gives. A lone element's transitions take
-    part of its charge, so a pass that adds lone elements moves V1 less than the model.
-    Falls back to the model where the change is too small to tell (under half an
-    element-word) or the estimate lies outside half to one and a half times the model."""
-    if not all(math.isfinite(value) for value in (model, before, after)) or model == 0:
-        raise ValueError(f"model {model}, drifts {before} and {after} must be finite, the model not zero")
-    moved = window_drift(change, lead, step, steps, window)
-    if abs(moved) < 0.5:
-        return model
-    estimate = (after - before) / moved
-    return estimate if 0.5 <= estimate / model <= 1.5 else model

@@ -66,3 +66,22 @@ def extracted(netlist):
     """The count of resistor strips in the core, which must be the flat netlist extracted from
     its layout: the schematic's core holds the DAC as subcircuits, so its chains cannot be walked."""
     return sum(len(members) for members in group(core_strips(netlist)).values())
+
+
+def ground_currents(netlist):
+    """Current vectors of the strips that end on a virtual ground, each with the sign that counts
+    it into the differential charge (positive into VGP, negative into VGN): the R_in strips, and
+    the last strip of each DAC resistor. A body's current flows from its head end to its other end."""
+    strips = core_strips(netlist)
+    groups = group(strips)
+    found = {"input": [], "dac": []}
+    for side, polarity in (("p", 1), ("n", -1)):
+        ground = f"vg{side}"
+        ends = [("input", name) for name in groups[f"r_in_{side}"]]
+        ends += [("dac", groups[f"dac{element}_{side}"][-1]) for element in range(ELEMENTS)]
+        for kind, name in ends:
+            first, second = strips[name]
+            if ground not in (first, second):
+                raise StripError(f"{name} does not end on {ground}")
+            found[kind].append((f"@r.xcore.{name}.x0.rbody[i]", polarity if second == ground else -polarity))
+    return found
