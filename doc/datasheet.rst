@@ -413,6 +413,30 @@ and the switches to that of the extracted core. With the P-side resistor of
 DAC element 3 drawn with six strips, that element reads 8.3% large and the
 SNDR falls to 51.8 dB in the worst run, so the row fails.
 
+Each block simulation of wrachop/blocks.py is a deck of its own, and ngspice
+draws the mismatch of each device as it expands the deck, in netlist order,
+from the seed of the sample. A block therefore takes the same draw in two
+decks only where the same devices come before it in both. The bias comes
+first in every deck, and integ2 and the retime block follow it in the same
+order in the sum and retime decks, so each of these is one draw in a sample.
+The extracted core is drawn three times: the front-end deck gives R_total,
+C1, R_e, the DAC elements and ota1's gain and bandwidth, the retime deck the
+DAC delay and the direct path, and the noise deck the input noise. The flash
+is drawn twice, once for the delay of the sum node and preamplifiers and once
+for the thresholds, and the switchbox once for each phase in the source deck
+and again in the front-end deck. The plate is a bench model without
+mismatch. Every parameter is therefore a valid draw of its own block, but the
+parameters of one sample are not one chip: its DAC delay and noise belong to
+other cores than its DAC elements, and its preamplifier delay to another
+flash than its thresholds. These move little with mismatch (over the four
+samples at ss_cold and -40 C of the run above, the loop delay spans 69.6 to
+69.7 ns and the noise 22.6 to 22.8 nV/rtHz), and the DAC elements and thresholds, which
+set the SNDR, each come from a single deck. Drawing every deck from one
+netlist was tried once on the thresholds deck of sample 1 at ss_cold and
+-40 C, outside the sign-off, where the added blocks took its 15 operating
+points from 4.2 s to 30.9 s. That would bring the sndr bench close to its
+budget of 2 minutes a run, so the decks were left as they are.
+
 The channel bench runs the model on its own input, +15 mV with the plate
 offset of its corner, and compares the model's mean code with the
 transistor CODE (model_gain_match, at most 1%):
