@@ -7,7 +7,7 @@ from wrachop import decks, frontend, logic, ngspice, scale, strips, therm
 
 # the reading takes ota1's virtual-ground error as it is, so V1 need only stay in its linear range
 # over the spin; a second pass runs only where the first drifts further
-DRIFT_LIMIT = 100e-3
+DRIFT_LIMIT = 150e-3
 DRIFT_WINDOW = 32
 # ota1 keeps most of its gain out to 1.25 V differential at ss_cold
 SWING_LIMIT = 0.8

@@ -161,7 +161,7 @@ grounds only to within its velocity error, a few millivolts while C1
 charges, and Vd takes its share of every clock's current. Taken this way
 the reading needs neither C1 nor ota1's gain, and it does not depend on the
 code that drives the DAC, so one pass is enough. A second pass, with the
-held mean of the code corrected, runs only where V1 drifts more than 100 mV
+held mean of the code corrected, runs only where V1 drifts more than 150 mV
 over the spin, and every run fails if V1 still drifts more or leaves 0.8 V.
 
 The offset row takes this input reading. The DAC is outside the chopper, so

@@ -29,7 +29,7 @@ the fix and what covers it in this project.
        enters the first integrator, from the currents of the R_in strips and
        the mean virtual-ground difference of each clock, so neither ota1's
        gain nor the code's balance enters the reading. A second pass, which
-       corrects the held mean only, runs where V1 drifts more than 100 mV
+       corrects the held mean only, runs where V1 drifts more than 150 mV
        over the spin, and the bench fails if V1 still drifts more or leaves
        0.8 V.
      - ``bench/frontend.py`` prints ``*_v1_drift_mv`` and ``*_passes``;

@@ -218,7 +218,7 @@ same sample read -0.137 and -0.141 uV, and a known 20 uV read back within
 0.12 uV in four samples at tt, at up to 95 mV of drift. The gain bench reads
 the DAC's charge from the last strip of each DAC resistor the same way. Only
 one pass is run, and a second, which corrects the held mean of the code and
-never its chopped part, only where V1 drifts more than 100 mV.
+never its chopped part, only where V1 drifts more than 150 mV.
 
 Resistor strips
 ---------------
