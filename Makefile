@@ -35,7 +35,7 @@ overload-mismatch: layout
 	signoff sim bench/mismatch.toml overload -j 4 --out build/signoff/mismatch
 
 # known inputs read back through the offset and gain benches at every corner, and the offset
-# without device bypass, run once outside CI for the datasheet (about 25 minutes on 8 cores)
+# without device bypass, run once outside CI for the datasheet (29 minutes on 6 cores)
 readback: layout
 	signoff sim bench/readback.toml offset_readback gain_readback --corner tt,ss_cold,ff_hot --out build/signoff/readback
 

@@ -211,21 +211,41 @@ Front end
 ---------
 
 The front end (plate, switchbox, chopper and the extracted core) is driven by
-codes recorded from the whole channel at tt (``make record-codes``), and reads
-its input from the charge on C1 weighted by the demodulator's weights
-(offset and gain benches, in the same sign-off run).
+codes recorded from the whole channel at tt (``make record-codes``). The
+offset bench reads the input that entered the first integrator over one spin,
+from the currents of the R_in strips and the mean virtual-ground difference
+of each clock, weighted by the demodulator's weights. The gain bench reads
+what the loop would read of the same clocks, with the DAC's charge taken from
+its chains (doc/design.rst, Front-end benches).
 
-==============================  ============  ============  ============
-Figure                          tt            ss_cold       ff_hot
-==============================  ============  ============  ============
-residual offset, 8 samples      -4.87 to      -4.85 to      -5.80 to
-(uV)                            +3.25         +5.73         +1.91
-gain error (%)                  0.274         0.339         0.048
-==============================  ============  ============  ============
+@FRONTEND_TABLE@
 
-The largest offset, 5.80 uV at ff_hot, meets the 20 uV row. The 5 uV stretch
-target is missed by two of the 24 samples (5.73 uV at ss_cold and 5.80 uV at
-ff_hot).
+Known inputs were read back through the same benches with ``make readback``
+(bench/readback.toml), run once outside CI on the extracted core at commit
+707ea10, with its drift limit then at 150 mV as now. In each mismatch sample
+a known 20 uV of Hall EMF at zero field was read against the zero-field run
+of the same sample, and the same zero-field spin was run again without
+device bypass. The gain was read again with both fields 0.3% larger.
+
+=======================================  ==============  ==============  ==============
+Figure                                   tt              ss_cold         ff_hot
+=======================================  ==============  ==============  ==============
+known 20 uV read back, error, 8          +0.023 to       +0.019 to       -0.030 to
+samples (uV)                             +0.157          +0.166          +0.119
+offset moved by device bypass, 8         0.018           0.014           0.026
+samples, largest (uV)
+V1 drift over the spin, 8 samples (mV)   -50 to +84      -26 to +75      -20 to +134
+gain with fields 0.3% larger, change     0.0013          0.0004          0.0014
+(%)
+=======================================  ==============  ==============  ==============
+
+Every read-back holds within 0.17 uV against the 0.5 uV that the offset
+budget gives the bench, at up to 134 mV of drift, and every run took one pass.
+The gain reading holds within 0.0014% against 0.02%. The offset bench also
+prints the DAC's term of its one code (``dac_term_uv``, -1.5 to +0.5 uV in
+these runs), which the offset leaves out, because the loop's code at zero
+field has the same statistics in both chopper states and does not repeat
+that term from spin to spin.
 
 Core layout
 -----------
