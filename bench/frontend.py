@@ -150,9 +150,8 @@ def run_pass(where, name, field, elements, counts, options):
     instants = [decks.launch(record) - SAMPLE_BEFORE for record in range(len(elements) + 1)]
     if instants[-1] > times[-1]:
         raise ngspice.SimulationError(f"{name}: the run ends before the last sample")
-    v1 = [late - early for late, early in zip(numpy.interp(instants, times, columns["v(v1p)"]),
-                                               numpy.interp(instants, times, columns["v(v1n)"]))]
-    ground = [late - early for late, early in zip(columns["v(xcore.vgp)"], columns["v(xcore.vgn)"])]
+    v1 = list(numpy.interp(instants, times, columns["v(v1p)"]) - numpy.interp(instants, times, columns["v(v1n)"]))
+    ground = [positive - negative for positive, negative in zip(columns["v(xcore.vgp)"], columns["v(xcore.vgn)"])]
     grounds = [value / decks.CLOCK for value in frontend.clock_integrals(times, ground, instants)]
 
     def charge(kind):
