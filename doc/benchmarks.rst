@@ -3,53 +3,117 @@ Bench run times
 
 The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
 then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
-Its run in a fresh clone of commit f5efafd, with an empty HOME and nothing
-else on the machine, took 52.1 minutes of wall time and 349 CPU-minutes on 8
-cores, of which ``signoff run signoff/wrachop.toml`` took 48.2 minutes to its
-last run and 3.1 minutes more for its faults. The run of commit 4e60162, with
-the same circuits and figures, took 55.3 minutes and 367 CPU-minutes. The
-run of commit ea12f2d, before the model, the logic bench and the flow, took
-45.9 minutes and 316 CPU-minutes, and the first cut 101 minutes and 607
-CPU-minutes. CI is stopped at 120 minutes, and the plan's budget is 60.
+Its run in a fresh clone of commit 57edacf, with an empty HOME and nothing
+else on the machine, took 43.3 minutes of wall time and 292 CPU-minutes on 8
+cores (user and system time of the whole run, from ``/usr/bin/time``), of
+which ``signoff run signoff/wrachop.toml`` took 38.3 minutes to its last run
+and 3.9 minutes more for its faults. Both configurations ended in SIGNOFF
+PASS. The run of commit f5efafd, before the front-end benches were changed,
+took 52.1 minutes and 349 CPU-minutes, the run of commit ea12f2d 45.9 minutes
+and 316 CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. CI
+is stopped at 120 minutes, and the plan's budget is 250 CPU-minutes and 35
+minutes on 8 cores, which this run misses (see Machine speed below).
+
 signoff runs as many simulations at once as there are cores, and every
 bench runs one simulator at a time, so each run below shared the machine
 with seven others for most of its time. Times are wall-clock minutes of
-each run of commit f5efafd, from the first to the last file in its run
-folder.
+each run of commit 57edacf, from the first to the last file in its run
+folder, and a run's CPU-minutes equal its minutes, since each holds one
+core.
 
-================  =====  ====================  ==================  ==========
-Bench             Runs   Minutes a run          CPU-minutes, all    Plan alone
-================  =====  ====================  ==================  ==========
-channel           3      28.9 to 32.0           about 91            18 a run
-overload          3      15.9 to 18.8           about 51            6 a sign
-offset            24     4.0 to 8.2, median     about 144           4 a run
-                         5.9
-gain              3      9.9 to 10.2            about 30            4 a field
-flow              1      14.0 (OpenROAD on      about 14            15
-                         one core)
-sndr              8      0.6 to 0.8             about 6             2 a run
-logic             1      0.1                    under 1             2
-switches          4      0.6 to 0.7             about 3
-noise, loop1,     15     under 0.2 each         about 1
-loop2, startup
-core.toml         1      under 1 (DRC 12 s,     1
-                         LVS 4 s, ratio 10 s,
-                         fault 13 s)
-faults            15     3.1 in all (sndr 8     about 10            26
-                         runs, startup 6,
-                         logic 1)
-================  =====  ====================  ==================  ==========
+================  =====  ==================  ==============  ============  ==========
+Bench             Runs   Minutes a run       Minutes, all    Run f5efafd   Plan alone
+================  =====  ==================  ==============  ============  ==========
+channel           3      34.7 to 38.1        109             about 91      18 a run
+overload          3      21.6 to 24.5        70              about 51      4.5 a sign
+offset            24     2.0 to 3.6,         62              about 144     2 a run
+                         median 2.6
+gain              3      5.4 to 5.6          16.5            about 30      2.5 a field
+flow              1      15.9 (OpenROAD      15.9            14.0          14
+                         on one core)
+sndr              8      0.7 to 1.0          6.7             about 6
+switches          4      0.5 to 0.7          2.4             about 3
+noise, loop1,     16     under 0.2 each      under 1         about 1
+loop2, startup,
+logic
+core.toml         1      1.3 (DRC 16 s,      1.3             1
+                         LVS 7 s, ratio
+                         16 s, fault 18 s)
+faults            15     3.9 in all (sndr    about 15        about 10
+                         8 runs, startup
+                         6, logic 1)
+================  =====  ==================  ==============  ============  ==========
 
-The channel runs start first and set the floor of the wall time, and the
-offset runs fill the cores around them. With every core busy a run was about
-1.4 times slower than alone (80.7 s against 57.6 s for the same 64 clocks of
-the modulator), so the channel comes to about 21 minutes alone against its
-budget of 18, the offset to about 4.4 against 4 and the overload to about 6
-a sign against 6. The channel and the offset still miss their budgets by
-about 15% and 10%.
+The offset and gain runs, which were half of the sign-off, now take 79
+minutes in place of 174. Each front-end run is one transient of the lead-in
+and one spin, where it was two or three, because the reading no longer
+depends on the code that drives the DAC (doc/design.rst, Front-end benches;
+doc/failures.rst, Offset bench accuracy). Device bypass in the offset runs
+takes another 15% from each of them (114 s against 134 s for the same spin
+at tt in the read-back run), and moves the offset by at most 0.026 uV. The
+gain runs keep full device evaluation.
 
-What cut the time
------------------
+Machine speed
+-------------
+
+The same decks ran much slower in this run than in earlier ones. The
+channel's transistor run at tt took 2061 s of ngspice time here, against
+1385 s of CPU for the whole channel bench, the same deck included, two hours
+earlier on the same machine, also with every core busy. A 64-clock deck of
+the whole modulator has taken from 67 s to 105 s of CPU from one run to the
+next. The
+benches whose decks did not change (channel, overload, flow and sndr) took
+201 minutes here against about 162 in the run of commit f5efafd, 1.24 times
+as long. Scaled by that factor, this run would have taken about 235
+CPU-minutes and 35 minutes, at the budget, but that is an estimate, and the
+measured run misses both figures. signoff/pending keeps the miss.
+
+Two cores
+---------
+
+On two cores the runs share the machine with one other and are about as fast
+as alone, which the earlier runs put at 1.4 times faster than with every
+core busy (80.7 s against 57.6 s for the same 64 clocks of the modulator).
+The 292 CPU-minutes of this run are therefore about 210 minutes alone, and
+two cores need about 105 minutes, or about 85 at the speed of the run of
+commit f5efafd. That estimate was made by that arithmetic, not by a run on
+two cores. With a machine as slow as in this run, a CI of 120 minutes leaves
+little room.
+
+What the whole-modulator runs spend
+-----------------------------------
+
+The channel and overload runs are now 61% of the sign-off. A 64-clock copy
+of the overload deck with ngspice's accounting gives 4,467 accepted and 391
+rejected time points (about 70 a clock) at 4.4 Newton iterations each, with
+71% of the time in loading the 697 transistors (flash 269, retime 144, core
+134, drivers 102), 12% in factoring the matrix of 4,765 equations and 4% in
+the truncation check. Every rejection comes from the truncation error. The
+co-simulation of the logic takes 0.2% of the CPU, and the channel's Python
+after its transient 1.5% (the model's block simulations 19 s). The following
+was tried and not kept:
+
+* A longest step of 20 ns in place of 5 ns between the clock edges, where
+  the truncation error alone holds the step near 11 ns. It took 13 to 14%
+  of the time points from both benches, about 10% of the CPU, and left
+  every figure at tt within what a 4 ns step also moves, but at ff_hot it
+  changed 59 quantizer decisions of the overload run, moving the headroom by
+  +2.0 and -3.4 mV and one margin to full code by -0.2 mV, where steps of
+  4 and 4.5 ns reproduced every decision of the 5 ns run.
+* Device bypass (``.options bypass=1``) in the whole modulator cut a run by
+  13%, but it changed the quantizer's decisions near a threshold within 64
+  clocks.
+* Gear integration and a tighter charge tolerance took 49% and 78% more
+  time points.
+* Dropping the 1302 coupling capacitors under 1 fF from the extracted core
+  saved nothing.
+
+What is left to take from these two benches lies in the circuits, in fewer
+transistors evaluated at every iteration (the flash and the retime block),
+not in the benches.
+
+Earlier cuts
+------------
 
 * The resistor strips. R_in and the DAC resistors went from about 1,100
   units of 10 kOhm to 116 strips, and the DAC chains from 868 inner nodes to
@@ -61,23 +125,8 @@ What cut the time
   field of the same sign, so its extreme step is also the first step of the
   spin, entered from the opposite chop state. Each sign runs 292 clocks in
   place of 516 and 772, and the two run in turn on one core.
-* The gain bench runs its two fields in turn, so no bench starts two
-  ngspice at once.
 * ota1 drawn with fingers of 20 um and 50 um in place of 10 um. The
   extracted core holds 134 transistors in place of 267.
-
-The profile of a whole-modulator run (ngspice's rusage, 64 clocks from
-reset at tt) shows about 74 time points a clock at 4.4 Newton iterations
-each, with 70% of the time spent loading the devices. The following was
-tried and not kept:
-
-* Device bypass (``.options bypass=1``) cut the load time by 18% and a run by
-  13%, but it changed the quantizer's decisions near a threshold within 64
-  clocks, and the benches meet their budgets without it.
-* Gear integration and a tighter charge tolerance took 49% and 78% more
-  time points.
-* Dropping the 1302 coupling capacitors under 1 fF from the extracted core
-  saved nothing.
 
 The model, the logic and the flow
 ---------------------------------
@@ -88,8 +137,4 @@ sum node and the retime block about 5 s each), about 15 s compiling the
 model and the logic in Verilator and 4 s on the 4096 codes. The channel
 runs the same block simulations and four codes of the model in Icarus after
 its transistor run. The flow runs OpenROAD on one core, so it keeps one core
-from the simulations for 14 minutes. With two cores it took 8 minutes alone
-and gave the same layout, and it was left on one so that it counts as one
-run of the sign-off. The sign-off now needs 52 to 55 minutes on 8 cores, inside the 60 planned
-and above the aim of 45. On a machine of two cores it would take about
-three hours and miss the 120 minutes of CI.
+from the simulations for 16 minutes.

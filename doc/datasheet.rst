@@ -87,21 +87,21 @@ plate bias              200 uA
      - model
    * - residual offset, worst of 8 samples (uV)
      - 20
-     - 4.87
-     - 5.73
-     - 5.80
+     - 0.197
+     - 0.336
+     - 0.244
      - extracted
    * - gain error (%)
      - 0.5
-     - 0.274
-     - 0.339
-     - 0.048
+     - 0.253
+     - 0.313
+     - 0.000
      - extracted
    * - input noise at 20 kHz and 125 C (nV/rtHz)
      - 40
      - 28.3
      - 29.8
-     - 26.7
+     - 26.6
      - extracted
    * - integrator headroom in overload (mV)
      - at least 200
@@ -177,10 +177,11 @@ plate bias              200 uA
      - routed logic
 
 Every figure of this table comes from the sign-off run of ``.ci/run`` in a
-fresh clone of commit f5efafd, which ended in SIGNOFF PASS. The bias settles
-by the end of a 1 ms ramp at every corner (0 us). The stretch targets of 5 uV of
-offset and 65 dB of SNDR are missed by two of 24 samples and by one sample
-of four at each temperature. The logic and flow rows are judged once, since
+fresh clone of commit 57edacf, which ended in SIGNOFF PASS. The benches that
+did not change since commit f5efafd gave the same figures in both runs. The
+bias settles by the end of a 1 ms ramp at every corner (0 us). The stretch
+target of 5 uV of offset is met by all 24 samples, and that of 65 dB of SNDR
+is missed by one sample of four at each temperature. The logic and flow rows are judged once, since
 no corner of the channel bears on them.
 
 Channel
@@ -190,7 +191,7 @@ Reading error at full scale is the distance between CODE and the code that
 v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
 (channel bench, whole channel on transistors with the logic in
 co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
-f5efafd).
+57edacf).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
@@ -218,7 +219,23 @@ of each clock, weighted by the demodulator's weights. The gain bench reads
 what the loop would read of the same clocks, with the DAC's charge taken from
 its chains (doc/design.rst, Front-end benches).
 
-@FRONTEND_TABLE@
+==============================  ============  ============  ============
+Figure                          tt            ss_cold       ff_hot
+==============================  ============  ============  ============
+residual offset, 8 samples      -0.197 to     -0.274 to     -0.244 to
+(uV)                            +0.189        +0.336        +0.145
+DAC term of the code, 8         -1.518 to     -0.255 to     -0.333 to
+samples (uV, not in the row)    +0.464        +0.168        +0.420
+V1 drift over the spin, 8       -50 to +81    -26 to +75    -20 to +134
+samples (mV)
+gain error (%)                  0.2525        0.3126        0.0001
+==============================  ============  ============  ============
+
+These figures come from the sign-off run of ``.ci/run`` on commit 57edacf,
+and every run took one pass. The largest offset, 0.336 uV at ss_cold, meets
+the 20 uV row and the 5 uV stretch target. The offsets of 4.9 to 5.8 uV that
+the runs before commit 707ea10 reported were errors of the bench itself
+(doc/failures.rst, Offset bench accuracy).
 
 Known inputs were read back through the same benches with ``make readback``
 (bench/readback.toml), run once outside CI on the extracted core at commit
@@ -287,9 +304,11 @@ met3 in parallel with each Miller capacitor.
 
 Input noise at 20 kHz and 125 C, in the worse chopper state (noise bench on
 the extracted core, an estimate from .noise, since ngspice has no periodic
-noise analysis, in the sign-off run): 28.3 nV/rtHz at tt, 29.8 at ss_cold
-and 26.7 at ff_hot. Each of the 102 strips of R_in and of the six connected
-DAC elements adds noise in each chopper state.
+noise analysis, in the sign-off run of commit 57edacf): 28.3 nV/rtHz at tt,
+29.8 at ss_cold and 26.6 at ff_hot. The plate and switchbox are a noiseless
+source of their own resistance ahead of the core (2588 Ohm at tt), whose
+extracted chopper makes its own noise. Each of the 102 strips of R_in and of
+the six connected DAC elements adds noise in each chopper state.
 
 Switches
 --------
@@ -381,7 +400,7 @@ RTL, 4096 codes in Verilator with a -1 dBFS tone (13.37 mV peak at the
 plate) on FFT bin 409 (998.5 Hz) over the plate offset. SNDR is taken over 0
 to 5 kHz without the DC bin. Every model parameter comes from a block
 simulation at the run's corner and mismatch sample on the extracted core
-(sndr bench, in the sign-off run of ``.ci/run`` on commit f5efafd):
+(sndr bench, in the sign-off run of ``.ci/run`` on commit 57edacf):
 
 =======================  ========================  ========================
 Figure                   ss_cold, -40 C            ss_cold, 125 C

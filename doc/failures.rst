@@ -189,9 +189,9 @@ Offset bench accuracy
 ---------------------
 
 A known input of 20 uV, added to the zero-field case and read back against
-the zero-field run of the same mismatch sample at tt, came back with about
-2.4 uV of scatter between samples, where the offset budget gives the bench
-0.5 uV. The reading took the input of each clock as the DAC level plus the
+the zero-field run of the same mismatch sample, came back 0.1 to 5.5 uV off
+in four samples at tt (trial runs of the bench of commit 567f357 outside CI,
+second pass), where the offset budget gives the bench 0.5 uV. The reading took the input of each clock as the DAC level plus the
 rise of V' = V1 + V(VGP) - V(VGN) over K1, and two terms of it followed
 whatever the code left on C1. First, ota1 holds its virtual grounds only to
 within its velocity error, and V(VGP) - V(VGN) is -4.5 to +2.2 mV at the
@@ -205,8 +205,9 @@ every step. The passes after the first corrected the chopped part of the
 code from 32-word window means of a V1 that wanders by +-250 mV with the
 code's quantization noise, so they put several microvolts of chopped
 imbalance into the code, and the two terms moved the reading by up to 7 uV
-between passes. Sample 5 at tt read -0.21, -7.36 and +0.20 uV in its three
-passes, and sample 6, with 1 mV of drift left, read -4.87 uV.
+between passes. In the offset bench of the same commit at tt, sample 5 read
+-0.21, -7.36 and +0.20 uV in its three passes, and sample 6, with 1 mV of
+drift left, read -4.87 uV.
 
 Adding back the virtual-ground share cut that movement to about 1.5 uV, and a
 fit of the rest pointed at a coefficient 30% larger, which the missing
@@ -214,11 +215,12 @@ wiring capacitance explains. The bench now reads the input where it enters
 the integrator: the currents of the R_in strips, integrated over each clock
 and seen through R_total, plus the clock's mean virtual-ground difference.
 This needs neither C1 nor ota1's gain. In two passes with different codes the
-same sample read -0.137 and -0.141 uV, and a known 20 uV read back within
-0.12 uV in four samples at tt, at up to 95 mV of drift. The gain bench reads
-the DAC's charge from the last strip of each DAC resistor the same way. Only
-one pass is run, and a second, which corrects the held mean of the code and
-never its chopped part, only where V1 drifts more than 150 mV.
+same sample read -0.137 and -0.141 uV, and in ``make readback`` a known
+20 uV read back within 0.17 uV in all 24 samples of the three corners, at up
+to 134 mV of drift. The gain bench reads the DAC's charge from the last
+strip of each DAC resistor the same way. Only one pass is run, and a second,
+which corrects the held mean of the code and never its chopped part, only
+where V1 drifts more than 150 mV.
 
 Resistor strips
 ---------------
