@@ -10,9 +10,13 @@ which ``signoff run signoff/wrachop.toml`` took 38.3 minutes to its last run
 and 3.9 minutes more for its faults. Both configurations ended in SIGNOFF
 PASS. The run of commit f5efafd, before the front-end benches were changed,
 took 52.1 minutes and 349 CPU-minutes, the run of commit ea12f2d 45.9 minutes
-and 316 CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. CI
-is stopped at 120 minutes, and the plan's budget is 250 CPU-minutes and 35
-minutes on 8 cores, which this run misses (see Machine speed below).
+and 316 CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. A
+second run, of commit 0ab06cd, which changes only documents and the list of
+open items after 57edacf, gave the same figures and took 40.9 minutes and
+274 CPU-minutes (channel runs 31.8 to 35.0 minutes, overload 17.7 to 20.5,
+offset 2.2 to 3.1, gain 5.5 to 6.0). CI is stopped at 120 minutes, and the
+plan's budget is 250 CPU-minutes and 35 minutes on 8 cores, which both runs
+miss (see Machine speed below).
 
 signoff runs as many simulations at once as there are cores, and every
 bench runs one simulator at a time, so each run below shared the machine
@@ -39,7 +43,7 @@ logic
 core.toml         1      1.3 (DRC 16 s,      1.3             1
                          LVS 7 s, ratio
                          16 s, fault 18 s)
-faults            15     3.9 in all (sndr    about 15        about 10
+faults            15     3.9 in all (sndr    about 8         about 10
                          8 runs, startup
                          6, logic 1)
 ================  =====  ==================  ==============  ============  ==========
@@ -61,12 +65,15 @@ channel's transistor run at tt took 2061 s of ngspice time here, against
 1385 s of CPU for the whole channel bench, the same deck included, two hours
 earlier on the same machine, also with every core busy. A 64-clock deck of
 the whole modulator has taken from 67 s to 105 s of CPU from one run to the
-next. The
-benches whose decks did not change (channel, overload, flow and sndr) took
-201 minutes here against about 162 in the run of commit f5efafd, 1.24 times
-as long. Scaled by that factor, this run would have taken about 235
-CPU-minutes and 35 minutes, at the budget, but that is an estimate, and the
-measured run misses both figures. signoff/pending keeps the miss.
+next. The benches whose decks did not change (channel, overload, flow and
+sndr) took 201 minutes in the run of commit 57edacf and 178 in that of
+commit 0ab06cd, against about 162 in the run of commit f5efafd, 1.24 and
+1.10 times as long. Scaled by those factors, the two runs would have taken
+about 235 and 249 CPU-minutes and 35 and 37 minutes. That is an estimate,
+and both measured runs miss the budget. The wall time is set by the three
+channel runs, which start first and take 32 to 38 minutes with every core
+busy, so the 35 minutes cannot be met while they take as long.
+signoff/pending keeps the miss.
 
 Two cores
 ---------
