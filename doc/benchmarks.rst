@@ -81,9 +81,9 @@ Two cores
 On two cores the runs share the machine with one other and are about as fast
 as alone, which the earlier runs put at 1.4 times faster than with every
 core busy (80.7 s against 57.6 s for the same 64 clocks of the modulator).
-The 292 CPU-minutes of this run are therefore about 210 minutes alone, and
-two cores need about 105 minutes, or about 85 at the speed of the run of
-commit f5efafd. That estimate was made by that arithmetic, not by a run on
+The 292 CPU-minutes of the run of commit 57edacf are therefore about 210
+minutes alone, and two cores need about 105 minutes (about 98 by the second
+run's 274, and about 85 at the speed of the run of commit f5efafd). That estimate was made by that arithmetic, not by a run on
 two cores. With a machine as slow as in this run, a CI of 120 minutes leaves
 little room.
 
