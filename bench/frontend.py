@@ -158,7 +158,7 @@ def run_pass(where, name, field, elements, counts, options):
         total = numpy.zeros(len(times))
         for vector, sign in probes[kind]:
             total += sign * numpy.asarray(columns[vector])
-        return frontend.clock_integrals(times, list(total), instants)
+        return frontend.clock_integrals(times, total, instants)
 
     return Pass(v1, grounds, charge("input"), charge("dac"), abs(ibias))
 

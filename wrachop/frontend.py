@@ -10,8 +10,9 @@ share of Vd. The front end reads the input as the sine-weighted sum of those
 terms over a spin.
 """
 
-import bisect
 import math
+
+import numpy
 
 LEVELS = 7
 
@@ -57,19 +58,9 @@ def clock_integrals(times, values, instants):
         raise ValueError("times must rise")
     if len(instants) < 2 or instants[0] < times[0] or instants[-1] > times[-1]:
         raise ValueError("the instants must lie within the waveform")
-    running = [0.0]
-    for index in range(1, len(times)):
-        running.append(running[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
-    ends = [_interpolate(times, running, instant) for instant in instants]
-    return [later - earlier for earlier, later in zip(ends, ends[1:])]
-
-
-def _interpolate(times, values, instant):
-    index = bisect.bisect_right(times, instant)
-    if index >= len(times):
-        return values[-1]
-    earlier, later = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (instant - earlier) / (later - earlier)
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    running = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(times) * (values[1:] + values[:-1]) / 2)])
+    return list(numpy.diff(numpy.interp(instants, times, running)))
 
 
 def corrected(elements, shifts, order=2):
