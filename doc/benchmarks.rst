@@ -14,9 +14,14 @@ and 316 CPU-minutes, and the first cut 101 minutes and 607 CPU-minutes. A
 second run, of commit 0ab06cd, which changes only documents and the list of
 open items after 57edacf, gave the same figures and took 40.9 minutes and
 274 CPU-minutes (channel runs 31.8 to 35.0 minutes, overload 17.7 to 20.5,
-offset 2.2 to 3.1, gain 5.5 to 6.0). CI is stopped at 120 minutes, and the
-plan's budget is 250 CPU-minutes and 35 minutes on 8 cores, which both runs
-miss (see Machine speed below).
+offset 2.2 to 3.1, gain 5.5 to 6.0). A third run, of commit 15eed29, whose
+front-end benches integrate each clock's charge through numpy with the same
+figures, took 36.6 minutes and 232 CPU-minutes (channel runs 25.1 to 29.3
+minutes, overload 14.9 to 17.0, offset 1.5 to 3.1, gain 5.2 to 5.9, faults
+3.4). CI is stopped at 120 minutes, and the plan's budget is 250 CPU-minutes
+and 35 minutes on 8 cores. The third run meets the CPU budget and misses the
+wall time by 1.6 minutes, and the first two miss both (see Machine speed
+below).
 
 signoff runs as many simulations at once as there are cores, and every
 bench runs one simulator at a time, so each run below shared the machine
@@ -66,11 +71,11 @@ channel's transistor run at tt took 2061 s of ngspice time here, against
 earlier on the same machine, also with every core busy. A 64-clock deck of
 the whole modulator has taken from 67 s to 105 s of CPU from one run to the
 next. The benches whose decks did not change (channel, overload, flow and
-sndr) took 201 minutes in the run of commit 57edacf and 178 in that of
-commit 0ab06cd, against about 162 in the run of commit f5efafd, 1.24 and
-1.10 times as long. Scaled by those factors, the two runs would have taken
+sndr) took 201 minutes in the run of commit 57edacf, 178 in that of commit
+0ab06cd and 150 in that of commit 15eed29, against about 162 in the run of
+commit f5efafd, 1.24, 1.10 and 0.93 times as long. Scaled by those factors, the two runs would have taken
 about 235 and 249 CPU-minutes and 35 and 37 minutes. That is an estimate,
-and both measured runs miss the budget. The wall time is set by the three
+and the first two measured runs miss the budget. The wall time is set by the three
 channel runs, which start first and take 32 to 38 minutes with every core
 busy, so the 35 minutes cannot be met while they take as long.
 signoff/pending keeps the miss.

@@ -102,9 +102,9 @@ Run the tests, which are the unit tests followed by `signoff run` on
 `signoff/core.toml` and on `signoff/wrachop.toml`. The whole CI run above
 took 43.3 minutes on 8 cores and 292 CPU-minutes, on a machine that ran the
 unchanged benches 1.24 times slower than the run of commit f5efafd (52.1
-minutes, 349 CPU-minutes), and a second run of the same circuits took 40.9
-minutes and 274 CPU-minutes. Both miss the budget of 35 minutes and 250
-CPU-minutes. A machine of two cores needs about 105 minutes
+minutes, 349 CPU-minutes). Later runs of the same circuits took 40.9 minutes
+and 274 CPU-minutes (commit 0ab06cd) and 36.6 minutes and 232 CPU-minutes
+(commit 15eed29), against a budget of 35 minutes and 250 CPU-minutes. A machine of two cores needs about 105 minutes
 by the estimate in doc/benchmarks.rst:
 
     make check
