@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches sndr logic flow
 
-.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings datasheet plots rtl layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings supply-step datasheet plots rtl layout layout-png clean
 
 all: rtl layout test
 
@@ -44,6 +44,10 @@ readback: layout
 crossings: layout
 	signoff sim bench/crossings.toml ota1 loop1 loop2 ota2 startup comparator quantizer noise switches \
 		--corner ss_hot,ff_hot_lowv,ff_cold_highv,tt_rhigh,tt_rlow -j 2 --out build/signoff/crossings
+
+# the model with the direct path's step at each end of the supply range, run once outside CI
+supply-step: layout
+	signoff sim bench/studies.toml supply_step --corner tt --out build/signoff/supply_step
 
 datasheet: layout
 	signoff sim $(CONFIG) ota1 ota2 comparator quantizer switches --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/datasheet
