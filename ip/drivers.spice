@@ -46,7 +46,7 @@ xchd VDDA VSSA chdn CHD drivers_buffer
 xchx VDDA VSSA chxn CHX drivers_buffer
 .ends drivers
 
-* inverting output stage: a switch gate of up to 40 fF in under 0.5 ns
+* inverting output stage: 0.3 ns edges into a switch gate and its wire, up to about 75 fF
 .subckt drivers_buffer VDDA VSSA A Y
 xp Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,13 +71,16 @@ xna Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xnb Y B VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends drivers_nor2
 
-* poly and mim set most of the gap; about 3 ns at tt, 2.2 to 4.95 ns over corners
-* and crossings, the slow transistors adding about 1 ns at ss_cold
+* poly and mim set the gap, so it spreads about as the passive corners do: about 3.3 ns
+* at tt, 2.5 to 4.2 ns over corners and crossings
 .subckt drivers_delay VDDA VSSA A Y
 xp1 ab A VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 ab A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xr ab rc VSSA sky130_fd_pr__res_high_po w=0.35 l=72
+xr ab rc VSSA sky130_fd_pr__res_high_po w=0.35 l=87
 xc rc VSSA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xp2 Y rc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low-vt pmos: with a standard one both devices are nearly off where rc crosses at ss_cold,
+* and the slow ramp there added over 1 ns to the gap
+xp2 Y rc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 Y rc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends drivers_delay
