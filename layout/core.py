@@ -1035,9 +1035,9 @@ def draw_core(layout, ota):
     dac, dac_ends = switch_row(layout, "dac_switches", 10, 1.6, dac_devices(),
                                {"VREFP": 12.0, "VREFN": 13.0}, {"gates": PIN_Y - Y_DAC}, 14.0)
     d.place(dac, X_DAC, Y_DAC)
-    chopper, chopper_ends = switch_row(layout, "chopper", 16, 2.4, CHOPPER, {},
+    chopper, chopper_ends = switch_row(layout, "chopper", 20, 2.4, CHOPPER, {},
                                        {"gates": PIN_Y - Y_CHOPPER, "SP": PIN_Y - Y_CHOPPER,
-                                        "SN": PIN_Y - Y_CHOPPER}, 18.0)
+                                        "SN": PIN_Y - Y_CHOPPER}, 22.0)
     d.place(chopper, X_CHOPPER, Y_CHOPPER)
     for x0, y0, ends in ((X_DAC, Y_DAC, dac_ends), (X_CHOPPER, Y_CHOPPER, chopper_ends)):
         for net, points in ends.items():
