@@ -40,6 +40,23 @@ passives, which would pass 5 ns once the slow passive corner is added. The
 resistor was shortened to 72 um, for 3.0 ns at tt and 3.9 ns at the slow
 corner.
 
+That gap still ran from 2.24 ns at ff_hot to 4.95 ns at ss_cold (switches
+bench, schematic, commit 2971346), too wide a spread to hold 2.2 to 4.5 ns.
+Most of the excess at ss_cold came after the RC node had crossed half the
+supply. The stage that senses the node had a standard PMOS, and at ss, 1.62 V
+and -40 C its threshold and the NMOS threshold nearly add up to the supply,
+so both devices are almost off where the slow ramp crosses. A wider NMOS
+against a 0.42 um PMOS, to hold the switching point near the NMOS threshold,
+was tried in a test deck of the delay path alone and not kept: the weak
+PMOS then pulled up too slowly at ss_cold, and the longest gap was still
+2.0 times the shortest. A low-Vt PMOS in that stage and an 87 um resistor
+give 2.48 to 4.24 ns over the three corners and the crossings (switches
+bench, schematic, commit 8e528f0).
+
+The sense and chopper switches read 95.9 Ohm at ss, 1.62 V and 125 C with
+w = 16 (commit 2971346). They are w = 20 now, for 76.6 Ohm there (commit
+8e528f0), both figures from the switches bench on the schematic.
+
 Channel simulation
 ------------------
 
