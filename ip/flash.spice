@@ -1,11 +1,6 @@
 .subckt flash VDDA VSSA CLK QP QN VREFP VCM IBIAS D0 D1 D2 D3 D4 D5 D6
 
-* clock buffer
-* second stage for seven comparators and the wire, about 150 fF, 0.3 ns
-xck1n ckb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xck1p ckb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck2n ck ckb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck2p ck ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclock VDDA VSSA CLK ck flash_clock
 
 xladder VDDA VSSA VREFP VCM IBIAS l0 l1 l2 l3 l4 l5 l6 ladder
 
@@ -31,3 +26,13 @@ cwl5 l5 VSSA 10f
 cwl6 l6 VSSA 10f
 
 .ends flash
+
+.subckt flash_clock VDDA VSSA CLK CK
+
+* second stage for seven comparators and the wire, about 150 fF, 0.3 ns
+xck1n ckb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xck1p ckb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck2n CK ckb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2p CK ckb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends flash_clock
