@@ -18,41 +18,46 @@ xbr8 nr8 nr9 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 xbr9 nr9 nr10 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 xbr10 nr10 nr11 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 xbr11 nr11 nb VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
-xbd nb nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd nb nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamplifier tails, 4 uA each
-* current sources, so that each pair keeps its transconductance whatever its common mode
-xts ts nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtr tr nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* current sources, so that each pair keeps its transconductance whatever its common mode.
+* their ratio scales the outer thresholds, so w=16 l=4 holds it to about 0.2 mV there, and the
+* long channel keeps them clear of saturation under the kickback at ss_cold.
+xts ts nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtr tr nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * signal pair
-* 20 um2 gives 1.1 mV of vth mismatch a pair, 1.5 mV for both pairs of the 2 mV offset
-xsp pa INP ts VSSA sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn pb INN ts VSSA sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40 um2, about 0.8 mV. seven of these load the 9.6k quantizer sum node, so the area that the
+* threshold needs goes to the reference pair and the loads instead.
+xsp pa INP ts VSSA sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsn pb INN ts VSSA sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * reference pair
-* same size as the signal pair so that the two transconductances match
-xrp pb REFP tr VSSA sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn pa REFN tr VSSA sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the signal pair's w/l, so that the two transconductances match, at four times its area
+* (about 0.4 mV) on the static ladder taps
+xrp pb REFP tr VSSA sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrn pa REFN tr VSSA sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * loads
-* 100k drops 0.4 V for a gain near 6, and settles in 5 ns with the strongarm gates
-xla VDDA pa VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
-xlb VDDA pb VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
+* 100k at four times the area of the 0.35 um strip, about 0.4 mV. the preamplifier gain is
+* 4.3 at tt (3.2 at ss and 125 C, 4.5 at ss_cold) and its output settles in 7 ns.
+xla VDDA pa VSSA sky130_fd_pr__res_high_po w=0.69 l=211.4
+xlb VDDA pb VSSA sky130_fd_pr__res_high_po w=0.69 l=211.4
 
 * strongarm
-* w=4 l=1 adds 0.4 mV of offset after the preamplifier gain
+* w=10 l=1 adds about 0.35 mV after the preamplifier gain
 xt t CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xip dn pb t VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin dp pa t VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xip dn pb t VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin dp pa t VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * latch
 * nmos w=4 l=1 keeps its offset near 0.1 mV at the input
-* pmos at minimum length, where the pfet threshold is lowest
+* pmos at minimum length, where the pfet threshold is lowest, and w=4 for its matching
 xln xn xp dn VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlp xp xn dp VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xun xn xp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup xp xn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xun xn xp VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup xp xn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset
 * minimum size, 49 ns to reset
