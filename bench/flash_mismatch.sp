@@ -104,9 +104,9 @@ if abs(sense - 0.5) > 0.02
   echo "error: ladder current source off its operating point, s = $&sense V"
 end
 
-* threshold of each comparator: the mean sampled input over the last four edges of its
+* threshold of each comparator: the mean sampled input over the last six edges of its
 * phase, where the input must limit-cycle about it
-let count = 4
+let count = 6
 let worst = 0
 let j = 1
 while j <= 7
