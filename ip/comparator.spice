@@ -52,12 +52,14 @@ xip dn pb t VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.5
 xin dp pa t VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * latch
-* nmos w=4 l=1 keeps its offset near 0.1 mV at the input
-* pmos at minimum length, where the pfet threshold is lowest, and w=4 for its matching
-xln xn xp dn VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlp xp xn dp VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xun xn xp VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xup xp xn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* at ff_hot the input pair integrates only briefly before the latch takes over, so the latch's
+* own mismatch set about 2.3 mV of the threshold there with w=4 devices and the pmos at minimum
+* length. w=8 with l=0.3 on the pmos brings it near 0.5 mV and still decides 10 uV in 15 ns at
+* ss_cold, where l=0.5 took 28 ns.
+xln xn xp dn VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp xp xn dp VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xun xn xp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xup xp xn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset
 * minimum size, 49 ns to reset
