@@ -95,7 +95,6 @@ save @m.xcmp5.xts.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp5.xtr.msky130_fd_pr__nf
 save @m.xcmp6.xts.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp6.xtr.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcmp7.xts.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp7.xtr.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5n 2671.719n
-rusage totaltime
 let period = 97.65625e-9
 let supply = v(vdda)[0]
 let half = supply/2

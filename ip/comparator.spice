@@ -28,8 +28,9 @@ xts ts nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps
 xtr tr nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * signal pair
-* 40 um2, about 0.8 mV. seven of these load the 9.6k quantizer sum node, so the area that the
-* threshold needs goes to the reference pair and the loads instead.
+* 40 um2, about 0.8 mV. seven of these load the 9.6k quantizer sum node, which then holds about
+* 1.5 pF a side (14 ns at tt against 7.6 ns with 20 um2), so the area that the threshold needs
+* goes to the reference pair and the loads instead.
 xsp pa INP ts VSSA sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsn pb INN ts VSSA sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -41,7 +42,8 @@ xrn pa REFN tr VSSA sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps
 
 * loads
 * 100k at four times the area of the 0.35 um strip, about 0.4 mV. the preamplifier gain is
-* 4.3 at tt (3.2 at ss and 125 C, 4.5 at ss_cold) and its output settles in 7 ns.
+* 4.3 at tt (3.2 at ss and 125 C, 4.5 at ss_cold), and its output, about 70 fF with the
+* strongarm gates and the pairs' drains, settles in 7 ns.
 xla VDDA pa VSSA sky130_fd_pr__res_high_po w=0.69 l=211.4
 xlb VDDA pb VSSA sky130_fd_pr__res_high_po w=0.69 l=211.4
 
