@@ -117,6 +117,48 @@ Tying the ladder string's centre straight to VCM would have put 40 to 70 nA
 of mirror mismatch into the 300 kOhm VCM node. A follower now holds the
 centre.
 
+The comparator was first sized for 2 mV of offset from its two input pairs
+alone, with a preamplifier gain of 6 assumed. Measured on the whole clocked
+comparator with its ladder taps (flash_mismatch bench of commit 9ad5560 on
+the comparator of commit 2971346, schematic, eight samples), the threshold
+spread was 1.93 mV rms at tt and 1.59 mV at ss_cold, with single thresholds
+up to 3.9 mV from their ideal places, and at ff_hot three of eight samples
+held a threshold beyond the bench's servo range of 8 mV. The preamplifier
+gain is 3.9 at tt, and the loads, the ratio of the two tails, the StrongARM
+pair and the latch add to the pairs. The tails also kept as little as 15 mV
+above saturation at ss_cold under the kickback (76 mV after the resize).
+Commit fc05ba6 moved the area to the reference pair (160 um2 at the signal
+pair's W/L), the loads (four times the strip area at 100 kOhm) and the tails
+(w = 16, l = 4), doubled the signal pair and widened the StrongARM pair. The
+larger gates add about 0.7 pF to each side of the quantizer sum node and
+about 43 fF to each preamplifier output, so the loop delay of the model's
+block simulations rises from 0.69 T to 0.80 T at tt and from 0.73 T to 0.86
+T at ss and 125 C. The larger reference pairs also couple more of each
+partner's decision into the shared taps, so without mismatch the outer
+thresholds sit 0.47 mV (2%) nearer zero at tt, against 0.22 mV before.
+
+That first resize kept the latch at w = 4 with its PMOS at minimum length.
+It reached about 1.1 mV rms at tt but 2.6 mV at ff_hot (worst 6.0 mV), where
+the input pair integrates only briefly before the latch regenerates, so the
+latch's own mismatch dominates. In trial runs of that commit with the latch
+changed (four samples at ff_hot, outside the commits), w = 8 with the PMOS
+at l = 0.5 gave 1.12 mV at ff_hot but took 27.9 ns to decide 10 uV at
+ss_cold, and l = 0.3 gave 1.19 mV and 15.3 ns. Commit cb54f46 takes l = 0.3,
+for 0.92 mV rms at tt, 0.90 mV at ss_cold and 1.03 mV at ff_hot, with a
+worst error of 2.02 mV against the 3 mV row (same bench, schematic, eight
+samples).
+
+The flash_mismatch bench first servoed all seven comparators at once.
+Comparators j and 8 - j share both their ladder taps, and each one's
+decision kicks the taps that the other reads, so in mismatch sample 3 at tt
+a 1 mV source in series with comparator 3 read back as 1.12 mV and moved
+comparator 5 by 0.25 mV. The bench now servoes comparators 1 to 4 while 5 to
+7 are held low, and 5 to 7 while 1 to 3 are held high, as the flash decides
+near each threshold. The same source then read back within 0.1 uV at tt,
+without mismatch and in sample 3, with -1 mV in comparator 6 at the same
+time, and moved no other comparator by more than 20 uV, one step of the
+servo (bench of commit 9ad5560 on commit cb54f46, scratch runs).
+
 Logic
 -----
 
