@@ -40,9 +40,9 @@ cwl4 l4 0 10f
 cwl5 l5 0 10f
 cwl6 l6 0 10f
 
-* servo: after each decision the input steps down if D is high and up if it is low. The
+* servo: after each decision the input steps down if D is high and up if it is low. the
 * step halves from 4 mV over eight clocks and then stays at 20 uV, so the input limit-cycles
-* about the threshold. The window lies 12 to 30 ns after the rising edge, once the latch has
+* about the threshold. the window lies 12 to 30 ns after the rising edge, once the latch has
 * decided, and the input settles long before the next edge.
 vgate gate 0 pulse(0 1 22n 2n 2n 14n 97.65625n)
 vstep step 0 pwl(0 4m 112.656n 4m 112.756n 2m 210.312n 2m 210.412n 1m 307.969n 1m 308.069n 0.5m
@@ -54,7 +54,7 @@ vstep step 0 pwl(0 4m 112.656n 4m 112.756n 2m 210.312n 2m 210.412n 1m 307.969n 1
 vcmi cmi 0 {vdd/2}
 
 * comparators j and 8 - j share both their ladder taps, and each one's decision kicks the
-* taps that the other reads. In the flash the partner decides the same way every clock, so
+* taps that the other reads. in the flash the partner decides the same way every clock, so
 * comparators 1 to 4 are servoed first (edges 0 to 13) with 5 to 7 held low, and 5 to 7 then
 * (edges 14 to 27) with 1 to 3 held high, each held input at its partner's threshold.
 * comparator 4 reads l3 alone and is servoed throughout.
