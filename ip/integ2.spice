@@ -9,13 +9,14 @@ xc2p gp V2N sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 xc2n gn V2P sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 
 * quantizer sum
-* with 250k of direct path on each side: 0.0964 from v1, 0.0868 from v2, 10k thevenin
-xr1p V1P QP VSSA sky130_fd_pr__res_high_po w=0.35 l=103.29
-xr1n V1N QN VSSA sky130_fd_pr__res_high_po w=0.35 l=103.29
-xr3p V2P QP VSSA sky130_fd_pr__res_high_po w=0.35 l=114.83
-xr3n V2N QN VSSA sky130_fd_pr__res_high_po w=0.35 l=114.83
-* differential shunt, 25.75k
-xrq QP QN VSSA sky130_fd_pr__res_high_po w=0.35 l=24.91
+* weights for a loop delay of 0.82 T with the direct path on each side: 0.107 from v1 and
+* 0.093 from v2 as measured with the flash's inputs at tt, 10k thevenin
+xr1p V1P QP VSSA sky130_fd_pr__res_high_po w=0.35 l=90.81
+xr1n V1N QN VSSA sky130_fd_pr__res_high_po w=0.35 l=90.81
+xr3p V2P QP VSSA sky130_fd_pr__res_high_po w=0.35 l=107.44
+xr3n V2N QN VSSA sky130_fd_pr__res_high_po w=0.35 l=107.44
+* differential shunt, 26.3k
+xrq QP QN VSSA sky130_fd_pr__res_high_po w=0.35 l=25.51
 
 * estimated wire loads
 cwgp gp VSSA 20f

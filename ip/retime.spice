@@ -164,8 +164,8 @@ xtb6p TB6 s6b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * direct path
 * each bit reaches np (TB) and nn (T) through 1M, built of ten 100k units so that its delay shows.
-* 51.7k from np to nn makes the differential source 21.9k, so one bit moves np - nn by 78.8 mV,
-* and 228k into the 10k at QP and QN turns that into -3.03 mV at 1.8 V.
+* 78.5k from np to nn makes the differential source 61.6k, so one bit moves np - nn by 98 mV,
+* and 228k into the 10k at QP and QN turns that into -4.27 mV at the next sample at tt and 1.8 V.
 * the common mode of np and nn is VDDA/2 in every code, so no dc current flows into QP and QN.
 xrp0_0 TB0 bp0_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 xrp0_1 bp0_1 bp0_2 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
@@ -309,7 +309,7 @@ xrn6_8 bn6_8 bn6_9 VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 xrn6_9 bn6_9 nn VSSA sky130_fd_pr__res_high_po w=0.35 l=99.65
 
 * shunt and output resistors, 250k differential seen from QP and QN
-xrx np nn VSSA sky130_fd_pr__res_high_po w=0.35 l=51.05
+xrx np nn VSSA sky130_fd_pr__res_high_po w=0.35 l=77.89
 xrsp np QP VSSA sky130_fd_pr__res_high_po w=0.35 l=228.5
 xrsn nn QN VSSA sky130_fd_pr__res_high_po w=0.35 l=228.5
 
