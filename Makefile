@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches sndr logic flow
 
-.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings datasheet plots rtl layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings datasheet plots rtl output-scale layout layout-png clean
 
 all: rtl layout test
 
@@ -54,6 +54,11 @@ plots: layout
 	$(SIM) ota1 --corner tt,ss_cold,ff_hot --out build/signoff/plots_ota1
 	$(SIM) sndr --corner ss_cold -j 4 --out build/signoff/plots_sndr
 	$(PYTHON) doc/plots.py build/signoff/plots_ota1 build/signoff/plots_sndr doc
+
+# the decimator's output scale from the model's ideal loop at tt; V_U_UV (uV) is the channel
+# bench's v_u at tt, and the RTL's own value when left out: make output-scale V_U_UV=8897
+output-scale:
+	$(PYTHON) -m wrachop.output_scale $(if $(V_U_UV),--v-u-uv $(V_U_UV))
 
 rtl:
 	mkdir -p build/rtl

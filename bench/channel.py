@@ -38,7 +38,7 @@ def main():
 
     unit = scale.unit_scale(where, folder)
     emf = FIELD * abs(ibias) / 200e-6
-    expected = emf / unit["v_u"] * logic.K_CODE
+    expected = emf / unit["v_u"] * logic.K_IDEAL
     print(f"code = {result['code']}")
     print(f"code_expected = {expected:.2f}")
     print(f"v_u_mv = {unit['v_u'] * 1e3:.5f}")

@@ -16,13 +16,13 @@ module logic_tb;
   localparam real SQUARE_GAIN = 81.0 * 1024.0 / 82824.0;
 
   // The ideal loop has no noise, and its settled codes move by a code from one spin to the next.
-  // In sine mode it reads about 0.2% high, because the sine weight counts the overshoot after
-  // each chop reversal more than the lag before it, and a code whose spins hold an input step
-  // carries the loop's transient too (up to 0.45% of full scale). Both tolerances stay far below
-  // the 5,461 codes between a blended code and its neighbours, so a slip by one spin, a sign or
-  // a factor of 2 fails.
-  localparam real TOLERANCE = 82.0;
-  localparam real STEP_TOLERANCE = 164.0;
+  // The decimator divides by the ideal loop's own gain, so settled full-scale codes sit within a few
+  // codes of 16384. A code whose spins hold an input step carries the loop's transient as well,
+  // 52 codes after the step from +15 to -15 mV, so steps get 0.5% of full scale. Both tolerances
+  // stay far below the 5,461 codes between a blended code and its neighbours, so a slip by one
+  // spin, a sign or a factor of 2 fails.
+  localparam real TOLERANCE = 41.0;
+  localparam real STEP_TOLERANCE = 82.0;
   localparam real GAIN_MATCH = 0.002;
 
   logic        CLK = 1'b0;

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module replay_tb #(
-  parameter int V_U_UV = 8897
+  parameter int V_U_UV        = 8897,
+  parameter int LOOP_GAIN_PPM = 1001890
 );
 
   localparam real HALF_PERIOD = 48.828125;
@@ -15,7 +16,7 @@ module replay_tb #(
   logic [15:0] CODE;
   logic        VALID, OVR;
 
-  wrachop_logic #(.V_U_UV(V_U_UV)) dut (.*);
+  wrachop_logic #(.V_U_UV(V_U_UV), .LOOP_GAIN_PPM(LOOP_GAIN_PPM)) dut (.*);
 
   always #(HALF_PERIOD) CLK = ~CLK;
 

@@ -59,6 +59,41 @@ quantizer thresholds                   (j - 4) x 8 mV differential at the
 A thermometer bit T_i that is high subtracts v_u from the input. Its P-side
 resistor is then switched to VREFN and its N-side resistor to VREFP.
 
+The decimator turns the 42-bit sinc3 sum S into the code as
+
+    CODE = S x V_U_UV x 10^6 / (15000 x 82824 x 2^6 x LOOP_GAIN_PPM)
+
+with the two parameters of rtl/wrachop_logic.sv below. A chopped input of
+x v_u gives demodulated levels whose sine-weighted sum over a spin is
+82824 x (four steps of 20706), and the sinc3 multiplies the mean of a clock
+by 1024^3, so S = 82824 x 2^20 x. With LOOP_GAIN_PPM at 10^6 the code is
+therefore 16384 x v_u / 15 mV, and V_U_UV carries v_u at tt. The ideal loop
+reads a chopped input about 0.19% high (Model), and LOOP_GAIN_PPM divides
+that out, so that the ideal loop reads full scale as exactly
+16384 x emf / 15 mV. The RTL computes the scale as MULTIPLIER / 2^SHIFT, with
+MULTIPLIER between 2^16 and 2^17, by a long division that stays within 64
+bits.
+
+=====================  ==========  ==========================================
+Parameter              Value       Source
+=====================  ==========  ==========================================
+V_U_UV                 8897        v_u at tt from the channel bench's scale
+                                   deck, in uV
+LOOP_GAIN_PPM          1001890     the ideal loop's gain at +-15 mV, in ppm
+=====================  ==========  ==========================================
+
+Both are constants of the design, the same at every corner, and neither is a
+trim. ``make output-scale`` (wrachop/output_scale.py) runs the model's ideal
+loop of wrachop/model.py (ideal_parameters, with every DAC element at
+V_U_UV) at +15 mV and -15 mV for 16 codes each after the sinc3 has filled,
+on a copy of the RTL whose loop gain is 1, and writes both parameters into
+rtl/wrachop_logic.sv, rtl/decimator.sv and bench/replay_tb.sv. It takes
+V_U_UV as an input, by default the RTL's own, since v_u at tt needs ngspice:
+``make output-scale V_U_UV=8900`` takes a new v_u from the channel bench at
+tt. The command must be run again whenever ideal_parameters changes (new
+coefficients or loop delay) or v_u at tt moves, and tests/test_output_scale.py
+fails while the RTL carries a value that the command would not write.
+
 Loop filter
 -----------
 
@@ -199,6 +234,31 @@ linear state is carried by the exponential of its matrix, so the integration
 is exact for the piecewise-constant inputs. Input noise is a seeded normal
 sequence with the density of the core's .noise plus the thermal noise of the
 plate and switches.
+
+The ideal loop (ideal_parameters in wrachop/model.py: the loop filter above,
+ota1 and ota2 with gains and bandwidths far beyond the clock, every DAC
+element at V_U_UV, 10 mV of plate offset and no noise) reads a chopped input
+high. The feed-forward loop must move V2 by an amount proportional to the
+input at every chop reversal, so V1 makes an excursion of the same sign
+relative to the chop after every step edge, where the sine weight changes
+fastest. The decimator divides by the loop's gain at full scale (Signal
+scale). The rest is not a gain, since the loop reads small inputs higher
+still.
+
+=================  ==================  ==================================
+Input (mV)         ideal loop's gain   reading after the output scale (%)
+=================  ==================  ==================================
++-15               1.001890            0.000
++-7.5              1.002277            +0.039
++-2                1.003965            +0.207
+=================  ==================  ==================================
+
+These figures are the mean of 16 codes at each sign after the sinc3 has
+filled (model, Icarus, commit 2971346 with the output scale of this
+section). A seeded noise of 30 nV/rtHz changes them by less than 0.001%.
+ota1's gain and bandwidth as measured on the extracted core at tt (23,700
+and 28 MHz) move the gain at full scale by -0.001% and +0.024%, so the loop
+built on transistors reads a little more than the ideal one.
 
 wrachop/blocks.py measures every parameter at the run's corner and mismatch
 sample. The plate, switchbox and extracted core are balanced at DC by a slow

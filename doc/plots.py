@@ -87,7 +87,7 @@ def transfer(runs, out, work):
     codes = np.array(codes)
     # the line through the corner's own DAC unit, so that the error is the loop's alone
     v_u = sum(parameters[f"dac_{element}"] for element in range(7)) / 7
-    ideal = np.clip(SWEEP_MV * 1e-3 / v_u * logic.K_CODE, -32767, 32767)
+    ideal = np.clip(SWEEP_MV * 1e-3 / v_u * logic.K_IDEAL, -32767, 32767)
     figure, (code_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
     code_axis.plot(SWEEP_MV, codes, marker=".")
     code_axis.set_ylabel("CODE")

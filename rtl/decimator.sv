@@ -1,5 +1,6 @@
 module decimator #(
-  parameter int V_U_UV = 8897
+  parameter int V_U_UV        = 8897,
+  parameter int LOOP_GAIN_PPM = 1001890
 ) (
   input  logic               CLK,
   input  logic               RST_N,
@@ -11,19 +12,38 @@ module decimator #(
   output logic               OVR
 );
 
-  // CODE = sinc3 sum * V_U_UV / (15000 uV * 4 * 20706 * 2^6), as MULTIPLIER / 2^SHIFT
-  // with MULTIPLIER between 2^16 and 2^17
-  localparam longint DIVISOR = 64'd15000 * 64'd82824 * 64'd64;
+  // CODE = sinc3 sum * V_U_UV / (15000 uV * 4 * 20706 * 2^6 * LOOP_GAIN_PPM / 10^6), as
+  // MULTIPLIER / 2^SHIFT with MULTIPLIER between 2^16 and 2^17
+  localparam longint NUMERATOR = longint'(V_U_UV) * 64'd1000000;
+  localparam longint DIVISOR   = 64'd15000 * 64'd82824 * 64'd64 * longint'(LOOP_GAIN_PPM);
 
-  function automatic int scale_shift(input longint v_u);
+  // numerator * 2^shift / divisor by long division, so that no step passes 64 bits
+  function automatic longint quotient(input longint numerator, input longint divisor, input int shift,
+                                      input bit rounded);
+    longint remainder;
+    quotient  = numerator / divisor;
+    remainder = numerator % divisor;
+    for (int s = 0; s < shift; s++) begin
+      quotient  = quotient << 1;
+      remainder = remainder << 1;
+      if (remainder >= divisor) begin
+        quotient  = quotient + 1;
+        remainder = remainder - divisor;
+      end
+    end
+    if (rounded && remainder << 1 >= divisor)
+      quotient = quotient + 1;
+  endfunction
+
+  function automatic int scale_shift(input longint numerator, input longint divisor);
     scale_shift = 62;
     for (int s = 62; s >= 0; s--)
-      if ((v_u << s) >= (DIVISOR << 16))
+      if (quotient(numerator, divisor, s, 1'b0) >= 64'd65536)
         scale_shift = s;
   endfunction
 
-  localparam int     SHIFT      = scale_shift(V_U_UV);
-  localparam longint MULTIPLIER = ((longint'(V_U_UV) << SHIFT) + DIVISOR / 2) / DIVISOR;
+  localparam int     SHIFT      = scale_shift(NUMERATOR, DIVISOR);
+  localparam longint MULTIPLIER = quotient(NUMERATOR, DIVISOR, SHIFT, 1'b1);
 
   // the constant as a signed operand just wide enough for it, and the product as wide as both
   localparam int FACTOR_WIDTH  = $clog2(MULTIPLIER + 1) + 1;

@@ -1,5 +1,7 @@
+// the output scale, V_U_UV and LOOP_GAIN_PPM, is written by wrachop/output_scale.py (make output-scale)
 module wrachop_logic #(
-  parameter int V_U_UV = 8897
+  parameter int V_U_UV        = 8897,
+  parameter int LOOP_GAIN_PPM = 1001890
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -35,7 +37,7 @@ module wrachop_logic #(
     .RESTART      (restart)
   );
 
-  decimator #(.V_U_UV(V_U_UV)) decimator (
+  decimator #(.V_U_UV(V_U_UV), .LOOP_GAIN_PPM(LOOP_GAIN_PPM)) decimator (
     .CLK     (CLK),
     .RST_N   (RST_N),
     .PRODUCT (product),

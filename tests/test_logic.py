@@ -1,4 +1,5 @@
 import random
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -27,9 +28,8 @@ def sinc3_response(length=SPIN):
 RESPONSE = sinc3_response()
 
 
-def scale(v_u=logic.V_U_UV):
-    shift = next(s for s in range(63) if v_u << s >= DIVISOR << 16)
-    return ((v_u << shift) + DIVISOR // 2) // DIVISOR, shift
+def scale(v_u=logic.V_U_UV, loop_gain_ppm=logic.LOOP_GAIN_PPM):
+    return logic.scale_constant(v_u, loop_gain_ppm)
 
 
 def reference_code(words, end, offset=0, square=False):
@@ -70,11 +70,11 @@ def test_constant_chopped_level(value, tmp_path, replay_vvp):
         assert ovr == 0
 
 
-@pytest.mark.parametrize("v_u", [8200, 9150])
-def test_scale_follows_the_parameter(v_u, tmp_path):
-    vvp = logic.build_replay(tmp_path, v_u_uv=v_u)
+@pytest.mark.parametrize("v_u, loop_gain_ppm", [(8200, 1000000), (9150, 1003000), (8897, 997500)])
+def test_scale_follows_the_parameters(v_u, loop_gain_ppm, tmp_path):
+    vvp = logic.build_replay(tmp_path, v_u_uv=v_u, loop_gain_ppm=loop_gain_ppm)
     run = run_words(chopped(3, LEAD + 3 * SPIN), tmp_path, vvp)
-    assert abs(run.valid[0][1] - 3 * 16384 * v_u / 15000) <= 1
+    assert abs(run.valid[0][1] - 3 * 16384 * v_u / 15000 * 1e6 / loop_gain_ppm) <= 1
 
 
 def test_scale_constant_resolution():
@@ -83,10 +83,27 @@ def test_scale_constant_resolution():
     assert abs(multiplier / 2 ** shift * 82824 * 2 ** 20 / K_CODE - 1) < 1e-4
 
 
+def test_scale_constant_at_unity_loop_gain_is_the_plain_ratio():
+    # the first scale, V_U_UV / (15000 uV x 4 x 20706 x 2^6), rounded as the RTL did before
+    for v_u in (8200, 8897, 9150):
+        shift = next(s for s in range(63) if v_u << s >= DIVISOR << 16)
+        assert scale(v_u, 10 ** 6) == (((v_u << shift) + DIVISOR // 2) // DIVISOR, shift)
+    assert scale(8897, 10 ** 6) == (123031, 40)
+    # a loop reading 0.2% high takes 0.2% off the multiplier
+    assert abs(scale(8897, 1002000)[0] - 123031 / 1.002) < 1
+
+
+@pytest.mark.parametrize("v_u, loop_gain_ppm", [(0, 10 ** 6), (8897, 0), (8897.0, 10 ** 6), (8897, 2 ** 40)])
+def test_scale_constant_rejects(v_u, loop_gain_ppm):
+    with pytest.raises(ValueError):
+        logic.scale_constant(v_u, loop_gain_ppm)
+
+
 def test_scale_defaults_agree():
     for name in ("rtl/decimator.sv", "bench/replay_tb.sv"):
         text = (logic.ROOT / name).read_text()
-        assert f"parameter int V_U_UV = {logic.V_U_UV}" in text, name
+        assert re.search(rf"parameter int V_U_UV\s*= {logic.V_U_UV}\b", text), name
+        assert re.search(rf"parameter int LOOP_GAIN_PPM\s*= {logic.LOOP_GAIN_PPM}\b", text), name
 
 
 def test_random_words_match_reference(tmp_path, replay_vvp):

@@ -15,17 +15,37 @@ RESET_COUNT = 992
 # clocks from reset to the first spin
 LEAD = SPIN - RESET_COUNT
 
-def _scale_parameter():
-    # the scale lives once, as the default of the top-level RTL parameter
-    found = re.search(r"parameter\s+int\s+V_U_UV\s*=\s*(\d+)", (ROOT / "rtl" / "wrachop_logic.sv").read_text())
+def _scale_parameter(name):
+    # the scale lives once, as the defaults of the top-level RTL parameters
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", (ROOT / "rtl" / "wrachop_logic.sv").read_text())
     if not found:
-        raise RuntimeError("rtl/wrachop_logic.sv has no V_U_UV default")
+        raise RuntimeError(f"rtl/wrachop_logic.sv has no {name} default")
     return int(found.group(1))
 
 
-V_U_UV = _scale_parameter()
+V_U_UV = _scale_parameter("V_U_UV")
+LOOP_GAIN_PPM = _scale_parameter("LOOP_GAIN_PPM")
 FULL_SCALE_UV = 15000
-K_CODE = 16384 * V_U_UV / FULL_SCALE_UV
+# sum of the sine weights over a spin, and the sinc3's gain over the 2^6 of the scale
+WEIGHT_SUM = 82824
+SINC3_GAIN = 2 ** 30
+# CODE of an input of one v_u at tt, as the channel should read it
+K_IDEAL = 16384 * V_U_UV / FULL_SCALE_UV
+# CODE of a demodulated level of one, which the decimator divides by the ideal loop's gain
+K_CODE = K_IDEAL * 1e6 / LOOP_GAIN_PPM
+
+
+def scale_constant(v_u_uv, loop_gain_ppm):
+    """MULTIPLIER and SHIFT of the decimator's output scale, exactly as the RTL computes them."""
+    if not (isinstance(v_u_uv, int) and isinstance(loop_gain_ppm, int)) or v_u_uv <= 0 or loop_gain_ppm <= 0:
+        raise ValueError(f"V_U_UV {v_u_uv!r} and LOOP_GAIN_PPM {loop_gain_ppm!r} must be positive whole numbers")
+    numerator = v_u_uv * 10 ** 6
+    divisor = FULL_SCALE_UV * WEIGHT_SUM * 64 * loop_gain_ppm
+    if divisor >= 2 ** 62:
+        raise ValueError(f"LOOP_GAIN_PPM {loop_gain_ppm} overflows the RTL's 64-bit divisor")
+    shift = next(s for s in range(63) if (numerator << s) // divisor >= 2 ** 16)
+    return ((numerator << (shift + 1)) // divisor + 1) // 2, shift
+
 
 # VALID rises three rising edges after the demodulator registers the last word of a spin
 LATENCY = 3
@@ -105,9 +125,10 @@ def build_cosim(folder):
     return _compile("bench/logic_cosim.sv", "logic_cosim", Path(folder) / "logic_cosim.vvp")
 
 
-def build_replay(folder, rtl=None, v_u_uv=None):
-    """Compile the replay testbench, with the RTL files of rtl and the scale v_u_uv when given."""
-    parameters = None if v_u_uv is None else {"V_U_UV": int(v_u_uv)}
+def build_replay(folder, rtl=None, v_u_uv=None, loop_gain_ppm=None):
+    """Compile the replay testbench, with the RTL files of rtl and the scale parameters when given."""
+    parameters = {name: int(value) for name, value in (("V_U_UV", v_u_uv), ("LOOP_GAIN_PPM", loop_gain_ppm))
+                  if value is not None}
     return _compile("bench/replay_tb.sv", "replay_tb", Path(folder) / "replay_tb.vvp", rtl, parameters)
 
 
