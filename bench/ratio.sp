@@ -5,10 +5,11 @@ core ratio of r_in to the dac element resistor at dc, read at the labelled inner
 .include ../ip/ota1.spice
 .param vdd=1.8
 
-* supply and ota1 bias; ota1 draws no dc current from the virtual grounds
+* supply, and ota1 unbiased, since its input sinks would draw current from the virtual
+* grounds that passes R_in but not the dac
 vdd vdda 0 {vdd}
 vcm vcm 0 0.81
-ibias vdda ibias 10u
+ibias vdda ibias 0
 
 * chopper held straight with both plate nodes at ground
 vsp sp 0 0

@@ -14,6 +14,13 @@ xmph pbh pbh VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 xmpc ncas pbh VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcb ncas ncas VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* input sinks
+* 0.4 uA a side at tt, 1/20 of the diode: the dac's references sit about 40 mV above the virtual
+* grounds, and the common-mode current this draws would leave through the plate, where half of it
+* adds to the bias current and so to the hall emf (0.22% at tt); drains at the virtual grounds
+xms1 INP IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2 INN IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * input stage
 * 60 uA at 0.25 uA/um; keeps 0.2 V across the tail at ss, -40 C and 1.62 V
 xm5 tail pbl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58

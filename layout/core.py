@@ -934,6 +934,7 @@ def draw_ota1(layout):
             island(mos, "nfet", 3, 6, sinks, lvt=True, body="VSSA"),
             island(mos, "nfet", 5, 1, sense, lvt=True, body="VSSA"),
             island(mos, "nfet", 1, 1, [("ncas", "ncas", "VSSA")], lvt=True, body="VSSA"),
+            island(mos, "nfet", 2, 16, [("INP", "IBIAS", "VSSA"), ("VSSA", "IBIAS", "INN")], lvt=True, body="VSSA"),
             island(res_high_po_vertical, 1.41, 2, "d1p", "zp"),
             island(res_high_po_vertical, 1.41, 2, "d1n", "zn"),
             island(res_high_po_vertical, 0.35, 9.1, "cms", "cmg")]
