@@ -254,11 +254,11 @@ Input (mV)         ideal loop's gain   reading after the output scale (%)
 =================  ==================  ==================================
 
 These figures are the mean of 16 codes at each sign after the sinc3 has
-filled (model, Icarus, commit 2971346 with the output scale of this
-section). A seeded noise of 30 nV/rtHz changes them by less than 0.001%.
-ota1's gain and bandwidth as measured on the extracted core at tt (23,700
-and 28 MHz) move the gain at full scale by -0.001% and +0.024%, so the loop
-built on transistors reads a little more than the ideal one.
+filled (model, Icarus, commit b809921). A seeded noise of 30 nV/rtHz
+changes them by less than 0.001%. ota1's DC gain and bandwidth at tt (87.5 dB
+from the ota1 bench, and 28 MHz with the extracted core's wiring) move the
+gain at full scale by -0.001% and +0.024%, so the loop built on transistors
+reads a little more than the ideal one.
 
 wrachop/blocks.py measures every parameter at the run's corner and mismatch
 sample. The plate, switchbox and extracted core are balanced at DC by a slow

@@ -313,9 +313,116 @@ by an amount proportional to the input at every chop reversal, so V1 makes an
 excursion of the same sign relative to the chop after every step edge, where
 the sine weight changes fastest. The term is a property of the loop and not a
 circuit error. Feeding the chopped input forward into the quantizer sum, so
-that V2 carries no chopped signal, or a fixed correction of the decimator's
-scale would remove it, and neither is built yet. The goal of 0.25% of full
-scale at tt is not reached.
+that V2 carries no chopped signal, would remove it. The decimator divides by
+the ideal loop's gain at full scale instead (doc/design.rst, Signal scale),
+which takes 0.189% off the reading at every corner.
+
+The front end's own part was traced with the gain bench at tt on the
+extracted core of commit 2971346, where it reads 0.2525%. Each variant made
+one part ideal in a scratch copy of the bench and its netlist under build/
+(not committed). The input reading of the bench (``input_gain``) sees the
+input charge through R_total alone, so the parts on the input side show in it
+and the DAC's parts in the ratio of the two readings.
+
+=========================  ==================================  =========  =========
+Part                       Variant                             Gain       Part (%)
+                                                               error (%)
+=========================  ==================================  =========  =========
+none                       the bench as signed off             0.2525
+DAC common-mode current    VREFP and VREFN 36 mV lower, so     0.0593     0.220
+through the plate          their common mode sits at the
+                           virtual grounds
+DAC switch on-resistance   DAC switches ten times as wide      0.2430     0.011
+DAC chains' delay          DAC strips without their            0.2515     0.001
+                           capacitance, chain wiring
+                           capacitance removed
+R_total of the expected    input reading of the common-mode               -0.001
+code against the front     variant, less the current left
+end's                      there
+ota1's finite gain         none: the bench adds the                       0
+                           virtual-ground difference back
+rest, not traced                                                          0.021
+=========================  ==================================  =========  =========
+
+The common-mode variant left 4.4 mV between the references' common mode and
+the virtual grounds, because these fell to 0.2096 V once the current
+stopped, and that share (0.027%) is added back to its part. The part on the
+DAC's side of the readings is 0.032% in all (1.002525 / 1.002204), of which
+the switches and the chains' delay explain 0.012%. The model gives ota1's
+share in the closed loop (doc/design.rst, Model): its DC gain of 23,700 moves
+the reading by -0.001% and its 28 MHz of GBW by +0.024%.
+
+The DAC's references have a common mode of 0.25 V, above the virtual grounds
+(0.214 V at tt), so its fourteen element resistors draw
+14 (0.25 V - V_G) / R_e of common-mode current whatever the code. ota1 takes
+no DC, so the current flows back through R_in, the chopper and the switchbox
+into both sense contacts, and leaves the plate through the grounded bias
+contact. Half of it then runs along the bias direction and adds to the bias
+current in the Hall EMF (the bench plate takes the EMF from the currents at
+both bias contacts), which raises the EMF by I_cm / (2 I_bias). Operating
+points of the front end in phase 0 (extracted core) give 0.872 uA into the
+sense contacts at tt (0.218%), 1.082 uA at ss_cold (0.271%) and -0.125 uA at
+ff_hot (-0.031%), where the plate's resistance has risen and the virtual
+grounds sit at 0.255 V. With the other parts, about 0.03% at each corner,
+these are the gain bench's 0.2525, 0.3126 and 0.0001%.
+
+ota1 now sinks current from each virtual ground through a mirror of its
+10 uA bias diode at 1/20 of its width (xms1 and xms2, w = 2 l = 16 lvt),
+0.41 uA a side at tt, so the plate carries 0.15 uA. The sinks follow the
+bias current, which is lowest at ss_cold (0.26 uA a side) and highest at
+ff_hot (0.66 uA), while the DAC's current falls as the plate's common mode
+rises with temperature, so the correction moves about 0.3% of the error from
+-40 C to 125 C. A resistor from each virtual ground to VREFN
+would have done the same with a steeper slope (about -0.34% at ff_hot) and
+ten more strips in the array.
+
+=========================================  ========  ========  ========
+Figure                                     tt        ss_cold   ff_hot
+=========================================  ========  ========  ========
+gain (%), before (commit 57edacf)          +0.2525   +0.3126   +0.0001
+gain (%), with the sinks                   +0.0691   +0.1929   -0.2883
+first integrator phase margin (deg)        78.4      79.1      76.9
+first integrator CMFB phase margin (deg)   57.9      58.9      52.4
+=========================================  ========  ========  ========
+
+The gains with the sinks are from the gain bench on the extracted core
+(``signoff sim signoff/wrachop.toml gain``, one corner a run) and the phase
+margins from the loop1 bench (schematic), both on commit da15af9; the gain
+is given with its sign, where the row takes its magnitude. The noise at
+ss_cold and 125 C rises from 29.8 (sign-off run of commit 57edacf) to
+30.5 nV/rtHz (noise bench, extracted core, commit da15af9), since each sink
+adds its current's noise at a virtual ground. The sinks' mismatch adds a DC
+current after the chopper, which the demodulator rejects: the offset bench
+at tt reads 0.016 to 0.235 uV over its 8 mismatch samples (0.197 uV before).
+The offset and noise were run at one corner each, not at all three.
+
+With the sinks biased, the core's ratio bench read R_in against R_e 3.4 to
+5.3% off, because the sinks draw current from the virtual grounds that
+passes R_in but not the DAC. The ratio bench now leaves ota1 unbiased, and
+reads 0.0001, 0.0000 and 0.0036% at tt, ss_cold and ff_hot.
+
+The reading error expected from both changes, in percent of the reading,
+adds the front end's gain above to the loop's term. The loop's term at
+15 mV is the channel's reading on transistors less the gain bench's, both
+from the sign-off run of commit 57edacf (+0.230, +0.302 and +0.189%), after
+the output scale's 0.189%. Below full scale it adds the ideal loop's reading
+at 7.5 and 2 mV over that at 15 mV (model at tt, 16 to 48 codes a sign,
+commit da15af9), which depends on the plate offset: +0.039 to +0.045% at
+7.5 mV and -0.044 to +0.209% at 2 mV for offsets of 5 to 12 mV. At 2 mV the
+loop's term is 1 to 5 codes, a pattern of the loop that the sine weight does
+not average away, and not a gain.
+
+==========  ================  ================  ================
+Field (mV)  tt                ss_cold           ff_hot
+==========  ================  ================  ================
+15          +0.11             +0.31             -0.29
+7.5         +0.15 to +0.16    +0.35             -0.25 to -0.24
+2           +0.07 to +0.32    +0.26 to +0.52    -0.33 to -0.08
+==========  ================  ================  ================
+
+The goal (0.25% at tt, 0.5% at ss_cold and ff_hot) is met at 15 and 7.5 mV
+and missed at 2 mV with a plate offset near 10 mV, by the loop's term. These
+are estimates from the parts named. The channel bench was not run again.
 
 Simulator
 ---------
