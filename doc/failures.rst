@@ -422,7 +422,12 @@ Field (mV)  tt                ss_cold           ff_hot
 
 The goal (0.25% at tt, 0.5% at ss_cold and ff_hot) is met at 15 and 7.5 mV
 and missed at 2 mV with a plate offset near 10 mV, by the loop's term. These
-are estimates from the parts named. The channel bench was not run again.
+are estimates from the parts named. The channel bench at +15 mV and tt
+(whole channel on transistors, extracted core, commit ff9b34f) reads CODE
+16369 against the 16350.6 expected from v_u at tt, 0.112% of full scale
+(0.485% before), and the model with its parameters from the block
+simulations reads 16362.8, 0.038% from the transistors (0.219% before). The
+channel bench was not run at ss_cold and ff_hot.
 
 Simulator
 ---------
