@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module replay_tb #(
-  parameter int V_U_UV        = 8897,
-  parameter int LOOP_GAIN_PPM = 1001890
+  parameter int V_U_UV        = 8878,
+  parameter int LOOP_GAIN_PPM = 1002107
 );
 
   localparam real HALF_PERIOD = 48.828125;

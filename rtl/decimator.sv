@@ -1,6 +1,6 @@
 module decimator #(
-  parameter int V_U_UV        = 8897,
-  parameter int LOOP_GAIN_PPM = 1001890
+  parameter int V_U_UV        = 8878,
+  parameter int LOOP_GAIN_PPM = 1002107
 ) (
   input  logic               CLK,
   input  logic               RST_N,

@@ -1,7 +1,7 @@
 // the output scale, V_U_UV and LOOP_GAIN_PPM, is written by wrachop/output_scale.py (make output-scale)
 module wrachop_logic #(
-  parameter int V_U_UV        = 8897,
-  parameter int LOOP_GAIN_PPM = 1001890
+  parameter int V_U_UV        = 8878,
+  parameter int LOOP_GAIN_PPM = 1002107
 ) (
   input  logic        CLK,
   input  logic        RST_N,

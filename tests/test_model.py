@@ -102,6 +102,8 @@ def test_comparators_retiming_and_loop_delay(icarus, tmp_path):
     parameters["threshold_5"] = 9e-3
     parameters["loop_delay"] = 0.7 * CLOCK
     _, trace = record(icarus, tmp_path, parameters, emf_dc=12e-3)
+    # the model reads its parameters as the file writes them, to ten significant digits
+    parameters = {name: float(f"{value:.10e}") for name, value in parameters.items()}
     rising = np.flatnonzero(trace["rising"] == 1)
     assert trace["rising"][0] == 1 and np.all(np.diff(rising) == 2)
     therm = 0b0001111

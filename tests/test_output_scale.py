@@ -41,8 +41,11 @@ def test_ideal_loop_follows_the_dac_unit():
     assert all(parameters[f"dac_{k}"] == pytest.approx(9e-3) for k in range(7))
     assert parameters["r_e"] == pytest.approx(0.25 * parameters["r_total"] / 9e-3)
     ideal = output_scale.ideal_loop(logic.V_U_UV)
-    for name in ("c1", "sum_v1", "sum_v2", "direct_step", "loop_delay", "integ2_rate"):
+    for name in ("c1", "direct_step", "loop_delay", "integ2_rate"):
         assert parameters[name] == ideal[name]
+    # the loop filter's coefficients are in units of v_u, so the sum weights follow it
+    for name in ("sum_v1", "sum_v2"):
+        assert parameters[name] * 9000 == pytest.approx(ideal[name] * logic.V_U_UV, rel=1e-12)
 
 
 def test_set_defaults_replaces_each_once():

@@ -14,6 +14,11 @@ P2 = 0.49
 # share of the exact match taken by each integrator, so A scales by it and B by its square
 SCALE = 0.8
 LEVELS = 8
+# the loop delay the coefficients are matched at, in clock periods: 0.77 to 0.87 T measured
+# over the corners and at ss, 1.62 V, 125 C
+DESIGN_DELAY = 0.82
+# the quantizer input's unit, half a threshold step
+QUANTIZER_UNIT = 4e-3
 
 
 class LoopError(ValueError):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wrachop import BenchError, logic
+from wrachop import BenchError, logic, loopfilter
 from wrachop.decks import CLOCK
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,34 +36,38 @@ class ModelError(BenchError):
     pass
 
 
-def ideal_parameters():
+def ideal_parameters(v_u=None):
     """The design's ideal loop from the loop filter of doc/design.rst, not a measured one.
 
-    K1 = 2.5, K2 = 0.2, g1 = 0.241 / K1, g2 = 0.0434 / (K1 K2), a direct path of
-    -2 D x 4 mV a bit with D = 0.379, thresholds at (j - 4) 8 mV and a loop delay
-    of 0.6 T. Every DAC element is v_u as the RTL scales the code, so the loop reads
-    full scale as the decimator expects. ota1 and the second integrator have
-    gains and a bandwidth far beyond the clock, and there is no noise.
+    K1 = 2.5 and K2 = 0.2, and the sum weights and the direct path of
+    -2 D x 4 mV a bit give wrachop.loopfilter's design coefficients A, B and D for
+    its design delay, with thresholds at (j - 4) 8 mV. Every DAC element is v_u as
+    the RTL scales the code, so the loop reads full scale as the decimator expects.
+    ota1 and the second integrator have gains and a bandwidth far beyond the
+    clock, and there is no noise. v_u is the RTL's V_U_UV when not given.
     """
-    v_u = logic.V_U_UV * 1e-6
+    v_u = logic.V_U_UV * 1e-6 if v_u is None else v_u
     r_total = 20.5e3
-    step = -2 * 0.379 * 4e-3
+    rate_1, rate_2 = 2.5, 0.2
+    a, b, direct = loopfilter.scaled(loopfilter.DESIGN_DELAY)
+    unit = loopfilter.QUANTIZER_UNIT / v_u
+    step = -2 * direct * loopfilter.QUANTIZER_UNIT
     parameters = {
         "clock_period": CLOCK,
         "r_total": r_total,
-        "c1": 2 * CLOCK / (2.5 * r_total),
+        "c1": 2 * CLOCK / (rate_1 * r_total),
         "r_e": 0.25 * r_total / v_u,
         "ota1_gain": 1e12,
         "ota1_gbw": 1e18,
         "noise_density": 0.0,
         "plate_offset": 10e-3,
-        "integ2_rate": 0.2 / CLOCK,
+        "integ2_rate": rate_2 / CLOCK,
         "integ2_gain": 1e12,
-        "sum_v1": 0.241 / 2.5,
-        "sum_v2": 0.0434 / (2.5 * 0.2),
+        "sum_v1": a * unit / rate_1,
+        "sum_v2": b * unit / (rate_1 * rate_2),
         "direct_zero": -3.5 * step,
         "direct_step": step,
-        "loop_delay": 0.6 * CLOCK,
+        "loop_delay": loopfilter.DESIGN_DELAY * CLOCK,
     }
     parameters.update({f"dac_{k}": v_u for k in range(7)})
     parameters.update({f"threshold_{j}": (j - 4) * 8e-3 for j in range(1, 8)})

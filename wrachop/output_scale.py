@@ -32,11 +32,7 @@ class ScaleError(BenchError):
 
 def ideal_loop(v_u_uv):
     """ideal_parameters() with its DAC elements at v_u_uv, as the RTL's V_U_UV sets them."""
-    parameters = model.ideal_parameters()
-    v_u = v_u_uv * 1e-6
-    parameters.update({f"dac_{k}": v_u for k in range(7)})
-    parameters["r_e"] = 0.25 * parameters["r_total"] / v_u
-    return parameters
+    return model.ideal_parameters(v_u_uv * 1e-6)
 
 
 def unity_rtl(folder, v_u_uv):
