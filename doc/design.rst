@@ -37,8 +37,10 @@ Signal scale
 ------------
 
 All DAC, input and threshold figures refer to the plate contacts unless the
-quantizer input is named. The strip, R_total and v_u at tt are those of the
-channel bench's scale deck in the sign-off run of commit ea12f2d.
+quantizer input is named. The strip and R_total at tt are those of the
+channel bench's scale deck in the sign-off run of commit ea12f2d, and v_u at
+tt is that of the same deck with the sense and chopper switches at w = 20
+(commit 8e528f0).
 
 =====================================  =====================================
 Quantity                               Value
@@ -49,7 +51,7 @@ R_in                                   9 strips in parallel, 9.16 kOhm
 DAC element resistor R_e               7 strips in series, 577 kOhm
 R_total                                2 R_in + R_plate + 2 (Ron,switchbox +
                                        Ron,chopper), about 20.5 kOhm at tt
-DAC unit v_u                           0.25 V x R_total / R_e, 8.897 mV
+DAC unit v_u                           0.25 V x R_total / R_e, 8.878 mV
                                        at tt
 DAC level                              (2n - 7) v_u for n elements high
 quantizer thresholds                   (j - 4) x 8 mV differential at the
@@ -68,7 +70,7 @@ x v_u gives demodulated levels whose sine-weighted sum over a spin is
 82824 x (four steps of 20706), and the sinc3 multiplies the mean of a clock
 by 1024^3, so S = 82824 x 2^20 x. With LOOP_GAIN_PPM at 10^6 the code is
 therefore 16384 x v_u / 15 mV, and V_U_UV carries v_u at tt. The ideal loop
-reads a chopped input about 0.19% high (Model), and LOOP_GAIN_PPM divides
+reads a chopped input about 0.21% high (Model), and LOOP_GAIN_PPM divides
 that out, so that the ideal loop reads full scale as exactly
 16384 x emf / 15 mV. The RTL computes the scale as MULTIPLIER / 2^SHIFT, with
 MULTIPLIER between 2^16 and 2^17, by a long division that stays within 64
@@ -77,9 +79,9 @@ bits.
 =====================  ==========  ==========================================
 Parameter              Value       Source
 =====================  ==========  ==========================================
-V_U_UV                 8897        v_u at tt from the channel bench's scale
+V_U_UV                 8878        v_u at tt from the channel bench's scale
                                    deck, in uV
-LOOP_GAIN_PPM          1001890     the ideal loop's gain at +-15 mV, in ppm
+LOOP_GAIN_PPM          1002107     the ideal loop's gain at +-15 mV, in ppm
 =====================  ==========  ==========================================
 
 Both are constants of the design, the same at every corner, and neither is a
@@ -103,33 +105,73 @@ y. The loop filter is
 
     y = A * integral(e) + B * double_integral(e) - D * v
 
-with time in clock periods, v the DAC level and A = 0.542, B = 0.0976 and
-D = 0.379. These give the noise transfer function
-(1 - z^-1)^2 / (1 - 1.3375 z^-1 + 0.49 z^-2) for a loop delay of 0.6 T, which
-is T/2 from the retiming plus the delay of the DAC resistor chains. The peak
-NTF gain is 1.41. The coefficients were scaled to 0.8 of the exact match, so
-that the quantizer input stays inside codes 1 to 6 for a chopped input of
+with time in clock periods and v the DAC level. The target noise transfer
+function is (1 - z^-1)^2 / (1 - 1.3375 z^-1 + 0.49 z^-2), with a peak gain of
+1.41. The loop delay d runs from the sampling edge to the middle of the DAC's
+charge. It is T/2 from the retiming, plus the delay of the DAC resistor
+chains, plus the delay that the quantizer sum node and the comparators'
+preamplifiers add ahead of the decision. For an NRZ pulse held from d to
+1 + d, the sampled response of the three paths times (1 - z^-1)^2 is matched
+to the target at z^-1 to z^-3:
+
+    A (1 - d) + B (1 - d)^2 / 2 + D = 0.6625
+    A (2d - 1) + B (1.5 - d - (1 - d)^2) - 2D = -0.51
+    -A d + B d^2 / 2 + D = 0
+
+The design takes 0.8 of this exact match for each integrator, so A is scaled
+by 0.8 and B by 0.64, while D stays. ``wrachop/loopfilter.py`` solves the
+match and runs the behavioural loop, with ``tests/test_loopfilter.py``
+checking its pulse response against the target.
+
+The loop was first matched at 0.6 T (A = 0.542, B = 0.0976, D = 0.379). The
+comparators were then resized for their offset (Quantizer), which added
+about 11 ns ahead of the decision, and the loop was rescaled once for the
+delay measured at the corners:
+
+==========================  ========  ========  ========  =================
+Loop delay (block           tt        ss_cold   ff_hot    ss, 1.62 V,
+simulations)                                              125 C
+==========================  ========  ========  ========  =================
+before the resize (T)       0.687     0.713     0.666     0.729
+after the resize (T)        0.799     0.841     0.765     0.865
+==========================  ========  ========  ========  =================
+
+The delays are T/2 + dac_delay + sample_delay of ``wrachop/blocks.py`` on the
+schematic flash and integ2 with the extracted core (scratch runs of
+commits fc05ba6 and f587975). The coefficients are now matched at 0.82 T,
+which gives A = 0.570, B = 0.0976 and D = 0.534. With the first coefficients
+the behavioural loop's worst quantizer input over the spread below reached
+5.99 at these delays, against the threshold of code 7 at 6. With the new
+ones the quantizer input stays inside codes 1 to 6 for a chopped input of
 +-15 mV on +-12.1 mV of plate offset when A moves by -25% to +30%, B by the
-square of that, D by +-25% and the loop delay lies between 0.5 T and 0.7 T.
-The worst quantizer input found by the behavioural loop is 5.3, against the
-threshold of code 7 at 6. The folded quantization noise after sine
-demodulation and sinc3 decimation is 78 to 80 dB below a -1 dBFS tone.
+square of that, D by +-25% and the loop delay lies between 0.74 T and 0.9 T.
+The worst quantizer input found is 5.37. The folded quantization noise after
+sine demodulation and sinc3 decimation is 78 to 80 dB below a -1 dBFS tone.
 
 The coefficients map onto the circuit as follows, with K1 = 2T / (R_total C1)
-and K2 = T / (R2 C2).
+and K2 = T / (R2 C2), so that A = g1 K1 v_u / 4 mV and B = g2 K1 K2 v_u / 4 mV.
+The weights are read by the AC run of the second integrator with the flash's
+inputs, and C1 includes the extracted core's wiring, so K1 is 2.41 and not
+the 2.5 that C1 alone gives.
 
 =====================================  =====================================
 Element                                Value
 =====================================  =====================================
-first integrator, K1 = 2.5             C1 = 3.78 pF on each side
-second integrator, K2 = 0.2            R2 = 160 kOhm, C2 = 3.05 pF
-V1 to quantizer input, g1 = 0.241/K1   0.0964 differential
-V2 to quantizer input, g2 = 0.0434     0.0868 differential
-/ (K1 K2)
-direct path                            -3.03 mV differential at the
-                                       quantizer input for each bit that
-                                       goes high, at VDDA = 1.8 V
+first integrator, K1 = 2.41 at tt      C1 = 3.78 pF on each side, 3.95 pF
+                                       with the extracted wiring
+second integrator, K2 = 0.197 at tt    R2 = 160 kOhm, C2 = 3.05 pF
+V1 to quantizer input, g1              0.107 differential
+V2 to quantizer input, g2              0.093 differential
+direct path                            -4.27 mV differential at the
+                                       quantizer input at the next sample
+                                       for each bit that goes high, at
+                                       VDDA = 1.8 V
 =====================================  =====================================
+
+At tt the block simulations read A = 0.570, B = 0.0976, D = 0.534 and a
+delay of 0.799 T. Over the corners A runs from 0.439 (ss at 125 C) to 0.683
+(ff_hot), B from 0.057 to 0.142 and D from 0.480 to 0.586, since the direct
+path's step follows VDDA (scratch runs of commit f587975).
 
 The quantizer sum node is passive. The second integrator block drives it
 through a network with a Thevenin resistance of 10 kOhm on each side, and the
@@ -141,14 +183,31 @@ Quantizer
 ---------
 
 Each comparator is a static double-differential preamplifier (the signal pair
-at QP and QN, the reference pair at two ladder taps, 5 uA from a local bias)
-followed by a StrongARM latch and a NAND SR latch. The input pairs were first
-placed inside the StrongARM, where the evaluation edge pulled the 10 kOhm sum
-node down by 0.3 V and the thresholds came out 1.2 to 1.6 times too wide. The
-preamplifier keeps the kickback at QP and QN below 50 mV of common mode and
-0.5 mV differential. It adds about 9 ns between a step at the sum node and
-the decision, so the loop delay is about 0.7 T, which the loop filter
-tolerates.
+at QP and QN, the reference pair at two ladder taps, 4 uA in each tail from a
+local bias) followed by a StrongARM latch and a NAND SR latch. The input
+pairs were first placed inside the StrongARM, where the evaluation edge
+pulled the 10 kOhm sum node down by 0.3 V and the thresholds came out 1.2 to
+1.6 times too wide. The preamplifier keeps the kickback at QP and QN below
+50 mV of common mode and 0.5 mV differential.
+
+A comparator's threshold error has five terms: the signal and reference
+pairs, the preamplifier's two 100 kOhm loads, the ratio of the two tails on
+the outer thresholds, the StrongARM pair and the latch's PMOS pair. The
+preamplifier's gain is 4.3 at tt (3.2 at ss and 125 C), so every term after
+it counts about a quarter. The area therefore goes to the reference pairs,
+whose gates sit on the static ladder taps (w = 32, l = 5, four times the
+signal pair's area at the same W/L), and the signal pairs, whose gates load
+the sum node, grow only twice (w = 16, l = 2.5). The loads are 100 kOhm at
+four times the strip's area, the tails w = 16, l = 4, the StrongARM pair
+w = 10, l = 1 and the latch w = 8, l = 1 (NMOS) and w = 8, l = 0.3 (PMOS).
+Each threshold, with its ladder tap, is then within about 1 mV rms of its
+ideal place under mismatch (flash mismatch bench, doc/datasheet.rst).
+
+The larger signal pairs add about 0.68 pF to each side of the sum node
+(1.48 pF in all, 14.2 ns at 9.6 kOhm) and the larger reference pairs and
+StrongARM pair about 43 fF to each preamplifier output (70 fF, 7.0 ns at
+100 kOhm), so the delay ahead of the decision grew from 10.4 ns to 21.2 ns at
+tt and the loop was rescaled for it (Loop filter).
 
 The ladder current is set by VREFP across 25 units of 5 kOhm, so the steps
 follow the DAC scale. A follower holds the centre of the string at VCM, so
@@ -270,14 +329,11 @@ K2, ota2's leak and the two sum weights, and the phase of the sum node and
 the comparator preamplifier gives their delay. Each comparator's
 preamplifier is balanced with its latch in reset for the thresholds. A
 transient of the retime block into the sum node and the extracted DAC gives
-the direct path and the DAC's charge-equivalent delay. The measured values
-differ a little from the design values of the loop filter: at tt and 27 C
-the direct-path step is -3.15 mV (design -3.03), the V1 weight 0.0950
-(design 0.0964) and the delay ahead of the comparators 10.4 ns, so the loop
-delay is about 0.7 T and reaches 0.73 T at ss_cold and 125 C (71.2 ns), a
-little past the range the loop filter was scaled for. The overload bench on
-transistors holds the quantizer within codes 1 to 6 at ss_cold and -40 C,
-where the model's loop delay is 0.71 T.
+the direct path and the DAC's charge-equivalent delay. The comparators'
+thresholds come from their preamplifiers alone, so the model leaves out the
+latch's share of each comparator's offset, which the flash mismatch bench
+measures on the whole comparator. At tt and 27 C the block simulations give
+A = 0.570, B = 0.0976, D = 0.534 and a loop delay of 0.799 T (Loop filter).
 
 Core layout
 -----------

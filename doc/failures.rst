@@ -21,6 +21,18 @@ DAC resistor chains added, a delay of 0.7 T put the worst quantizer input
 at 6.1, past the threshold of code 7. The coefficients are now matched at
 0.6 T, and the loop stays at 5.3 or below for delays from 0.5 T to 0.7 T.
 
+The comparators resized for their offset added about 11 ns ahead of the
+decision, and the loop delay became 0.77 T at ff_hot, 0.80 T at tt, 0.84 T
+at ss_cold and 0.87 T at ss, 1.62 V and 125 C (block simulations, scratch
+runs of commit fc05ba6). With the coefficients of 0.6 T the behavioural
+loop's worst quantizer input over the coefficient spread reached 5.99 for
+delays from 0.74 T to 0.9 T. The sum weights and the direct path were
+rescaled once, for a match at 0.82 T (D from 0.379 to 0.534, A from 0.542
+to 0.570), which brings the worst back to 5.37. The direct path's shunt in
+the retime block went from 51.7 kOhm to 78.5 kOhm and the V1 and V2 sum
+resistors down by 12% and 6%, with the sum's shunt raised to keep 10 kOhm
+of Thevenin resistance, so the sum node's delay did not move.
+
 Direct path
 -----------
 
