@@ -314,21 +314,34 @@ Switches
 --------
 
 On-resistance at the signal level and the drivers' gaps (switches bench,
-schematic, ``signoff sim bench/crossings.toml switches`` on commit
-ea12f2d). The worst case is ss transistors at 1.62 V and 125 C, which the
-project's own rows hold.
+schematic, ``signoff sim`` of the switches bench at each corner and
+``signoff sim bench/crossings.toml switches`` on commit 8e528f0, whose
+drivers, switchbox and chopper are those of the later commits). The worst
+case is ss transistors at 1.62 V and 125 C, which the project's own rows
+hold. The sense and chopper switches are w = 20, and the drivers' delay
+senses its RC node with a low-Vt PMOS, so the gap spreads only as far as the
+passive corners move it.
 
 =========================  =====  =======  ======  ===================
 Figure                     tt     ss_cold  ff_hot  ss, 1.62 V, 125 C
 =========================  =====  =======  ======  ===================
-sense switch (Ohm)         54.4   57.8     64.5    95.9
-chopper switch (Ohm)       54.4   57.8     64.5    95.9
+sense switch (Ohm)         43.5   46.2     51.6    76.6
+chopper switch (Ohm)       43.5   46.2     51.6    76.6
 bias-in switch (Ohm)       35.9   43.8     41.1    83.7
 bias-out switch (Ohm)      47.4   46.4     57.9    73.1
-sense spread (Ohm)         0.43   0.74     0.41    1.54
-sense gap (ns)             3.03   4.95     2.24    3.87
-largest gate edge (ns)     0.21   0.27     0.18    0.24
+sense spread (Ohm)         0.35   0.59     0.33    1.23
+sense gap (ns)             3.27   4.24     2.70    4.21
+largest gate edge (ns)     0.23   0.30     0.21    0.28
 =========================  =====  =======  ======  ===================
+
+Over the other crossings of bench/crossings.toml (ff at 1.62 V and 125 C, ff
+at 1.98 V and -40 C, tt with high and with low passives) the sense gap runs
+from 2.48 to 4.18 ns and no switch exceeds 66.0 Ohm, so every switch row
+keeps at least 10% of margin: the longest gap is 4.24 ns against 5 ns, the
+shortest 2.48 ns against 2 ns, and the largest on-resistance 83.7 Ohm (the
+bias-in switch at ss, 1.62 V, 125 C) against 100 Ohm. Before the resize the
+sense and chopper switches read 95.9 Ohm there and the longest gap was
+4.95 ns at ss_cold (commit ea12f2d).
 
 Quantizer
 ---------
@@ -541,8 +554,10 @@ three signed-off corners leave out (``make crossings``): ss_hot (ss, 1.62 V,
 ff_cold_highv (ff, 1.98 V, -40 C, low passives), and tt transistors at
 1.8 V and 27 C with high (tt_rhigh) and low (tt_rlow) passives. Figures are
 from the schematic but for noise (extracted core). ota1, loop1, loop2, ota2,
-startup and noise ran on commit 2cf4b1b, switches on ea12f2d, comparator and
-quantizer on e6a4399.
+startup and noise ran on commit 2cf4b1b, switches on 8e528f0, comparator and
+quantizer on e6a4399, so the comparator row and the first integrator's rows
+are those of the circuits before the comparators were resized and before
+ota1 gained its common-mode sinks.
 
 ==============================  =======  ===========  =============  ========  =======
 Figure                          ss_hot   ff_hot_lowv  ff_cold_highv  tt_rhigh  tt_rlow
@@ -558,15 +573,14 @@ bias settling, 1 us ramp (us)   3.23     1.91         1.72           3.14      1
 comparator, 10 uV (ns)          2.71     2.37         1.30           1.91      1.91
 ladder step (mV)                8.03     8.06         8.08           8.05      8.04
 noise at 125 C (nV/rtHz)        29.8     26.8         26.7           30.0      26.4
-sense switch (Ohm)              95.9     82.5         27.9           54.4      54.5
+sense switch (Ohm)              76.6     66.0         22.3           43.5      43.5
 bias-in switch (Ohm)            83.7     67.0         16.8           35.9      35.9
-sense gap (ns)                  3.87     2.25         2.27           3.87      2.31
+sense gap (ns)                  4.22     2.57         2.48           4.18      2.49
 ==============================  =======  ===========  =============  ========  =======
 
 Every block works at every crossing. The bias-in switch first read 107 Ohm
 at ss_hot against its budget of 100 Ohm and was widened, and the crossing is
 now held by rows of the project's own configuration. The thinnest margins
-are the sense and chopper switches at ss_hot (95.9 Ohm against 100) and the
-first integrator's common-mode loop at ff_hot_lowv (49.5 degrees against
-45). The noise row is taken at 125 C, so ss_hot and ff_cold_highv repeat
+are the bias-in switch at ss_hot (83.7 Ohm against 100) and the first
+integrator's common-mode loop at ff_hot_lowv (49.5 degrees against 45). The noise row is taken at 125 C, so ss_hot and ff_cold_highv repeat
 ss_cold and ff_hot there.
