@@ -63,51 +63,51 @@ plate bias              200 uA
      - Source
    * - reading error at full scale (% FS)
      - 0.5 at tt, 1
-     - 0.485
-     - 0.623
-     - 0.181
+     - 0.108
+     - 0.465
+     - 0.279
      - extracted
    * - model against transistors, code difference (%)
      - 1
-     - 0.219
-     - 0.263
-     - 0.043
+     - 0.037
+     - 0.304
+     - 0.310
      - model, extracted
    * - VDDA current (mA)
      - 1.1 at tt
-     - 0.575
-     - 0.409
-     - 0.864
+     - 0.591
+     - 0.418
+     - 0.891
      - extracted
    * - SNDR at -1 dBFS, worst of 4 samples at -40 C and 125 C (dB)
      - at least 62
      -
-     - 64.45
+     - 67.87
      -
      - model
    * - residual offset, worst of 8 samples (uV)
      - 20
-     - 0.197
-     - 0.336
-     - 0.244
+     - 0.240
+     - 0.390
+     - 0.279
      - extracted
    * - gain error (%)
      - 0.5
-     - 0.253
-     - 0.313
-     - 0.000
+     - 0.066
+     - 0.194
+     - 0.288
      - extracted
    * - input noise at 20 kHz and 125 C (nV/rtHz)
      - 40
-     - 28.3
-     - 29.8
-     - 26.6
+     - 29.0
+     - 30.5
+     - 27.4
      - extracted
    * - integrator headroom in overload (mV)
      - at least 200
-     - 787
+     - 785
      - 703
-     - 864
+     - 860
      - extracted
    * - quantizer codes in overload
      - 1 to 6
@@ -117,21 +117,21 @@ plate bias              200 uA
      - extracted
    * - first integrator phase margin (deg)
      - 60
-     - 78.3
-     - 79.0
-     - 76.7
+     - 78.4
+     - 79.1
+     - 76.9
      - schematic
    * - first integrator CMFB phase margin (deg)
      - 45
-     - 58.1
-     - 58.8
-     - 52.9
+     - 57.9
+     - 58.9
+     - 52.4
      - schematic
    * - second integrator phase margin (deg)
      - 60
-     - 94.0
+     - 94.1
      - 103.1
-     - 84.0
+     - 84.1
      - schematic
    * - second integrator CMFB phase margin (deg)
      - 45
@@ -177,12 +177,14 @@ plate bias              200 uA
      - routed logic
 
 Every figure of this table comes from the sign-off run of ``.ci/run`` in a
-fresh clone of commit 57edacf, which ended in SIGNOFF PASS. The benches that
-did not change since commit f5efafd gave the same figures in both runs. The
-bias settles by the end of a 1 ms ramp at every corner (0 us). The stretch
-target of 5 uV of offset is met by all 24 samples, and that of 65 dB of SNDR
-is missed by one sample of four at each temperature. The logic and flow rows are judged once, since
-no corner of the channel bears on them.
+fresh clone of commit 6990f70, but the flow's. In that run every row was met
+but the three of the flow, whose command reached its 30-minute time-out
+while an outside-CI run of ten more simulations shared the machine, so the
+run ended in SIGNOFF FAIL. The flow's rows are from the flow bench run alone
+on the same commit (doc/benchmarks.rst). The bias settles by the end of a
+1 ms ramp at every corner (0 us). The stretch targets of 5 uV of offset and
+65 dB of SNDR are met by every sample. The logic and flow rows are judged
+once, since no corner of the channel bears on them.
 
 Channel
 -------
@@ -191,22 +193,30 @@ Reading error at full scale is the distance between CODE and the code that
 v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
 (channel bench, whole channel on transistors with the logic in
 co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
-57edacf).
+6990f70).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-CODE at +15 mV            16430    16661     15857
-expected CODE             16351    16559     15827
-reading error (% FS)      0.485    0.623     0.181
-v_u (mV)                  8.897    8.786     9.187
-VDDA current (mA)         0.575    0.409     0.864
-V1 peak (mV)              157      148       186
-V2 peak (mV)              212      197       241
+CODE at +15 mV            16368    16635     15789
+expected CODE             16350    16559     15835
+reading error (% FS)      0.108    0.465     0.279
+v_u (mV)                  8.878    8.767     9.163
+VDDA current (mA)         0.591    0.418     0.891
+V1 peak (mV)              165      143       189
+V2 peak (mV)              216      203       240
 ========================  =======  ========  ========
 
-The reading error is the front end's gain error (below) plus the loop's
-tracking term, 0.13% to 0.28%, which doc/failures.rst explains.
+The decimator divides out the ideal loop's gain for the chopped input
+(LOOP_GAIN_PPM, doc/design.rst), so what remains is the front end's gain
+error (below) and the part of the loop's tracking term that moves with the
+corner's RC spread. Below full scale the same terms hold in proportion, and
+the loop adds a pattern of a few codes that depends on the plate offset:
+doc/failures.rst (Channel reading error) estimates 0.15% of the reading at
+7.5 mV and up to 0.32% at 2 mV at tt, so the goal of 0.25% of the reading at
+tt is met at full scale and at 7.5 mV and missed at 2 mV (signoff/pending).
+The model's code moves 0.30% from the transistors' at ss_cold and ff_hot
+(0.04% at tt), where the ideal loop's term is taken at tt.
 
 Front end
 ---------
@@ -222,18 +232,25 @@ its chains (doc/design.rst, Front-end benches).
 ==============================  ============  ============  ============
 Figure                          tt            ss_cold       ff_hot
 ==============================  ============  ============  ============
-residual offset, 8 samples      -0.197 to     -0.274 to     -0.244 to
-(uV)                            +0.189        +0.336        +0.145
-DAC term of the code, 8         -1.518 to     -0.255 to     -0.333 to
-samples (uV, not in the row)    +0.464        +0.168        +0.420
-V1 drift over the spin, 8       -50 to +81    -26 to +75    -20 to +134
-samples (mV)
-gain error (%)                  0.2525        0.3126        0.0001
+residual offset, 8 samples      -0.240 to     -0.390 to     -0.279 to
+(uV)                            -0.042        -0.119        +0.276
+DAC term of the code, 8         -0.174 to     -0.264 to     -0.417 to
+samples (uV, not in the row)    +0.474        +0.442        +0.366
+V1 drift over the spin, 8       2.9 to 90     11 to 74      16 to 124
+samples, magnitude (mV)
+gain error (%)                  +0.066        +0.194        -0.288
 ==============================  ============  ============  ============
 
-These figures come from the sign-off run of ``.ci/run`` on commit 57edacf,
-and every run took one pass. The largest offset, 0.336 uV at ss_cold, meets
-the 20 uV row and the 5 uV stretch target. The offsets of 4.9 to 5.8 uV that
+These figures come from the sign-off run of ``.ci/run`` on commit 6990f70.
+Every run took one pass but sample 5 at ff_hot, whose first pass drifted by
+164 mV and which took a second. The largest offset, 0.390 uV at ss_cold,
+meets the 20 uV row and the 5 uV stretch target. The gain error is given
+with its sign (the row takes its magnitude): ota1 now sinks the DAC's
+common-mode current at its inputs, which follows the bias current and so
+moves the error from +0.25% at tt and +0.31% at ss_cold (commit 57edacf)
+towards the hot end. The recorded codes that drive these benches come from
+the whole channel at tt before the loop was rescaled, which the reading
+does not depend on. The offsets of 4.9 to 5.8 uV that
 the runs before commit 707ea10 reported were errors of the bench itself
 (doc/failures.rst, Offset bench accuracy).
 
@@ -346,25 +363,55 @@ sense and chopper switches read 95.9 Ohm there and the longest gap was
 Quantizer
 ---------
 
-Decision time of one comparator from the rising clock to its latch output,
-for the slower sign of each overdrive, the ladder step (comparator bench,
-schematic) and the flash thresholds (quantizer bench, schematic), both from
-``signoff sim bench/crossings.toml`` on commit e6a4399, whose comparator,
-ladder, flash and retime blocks are those of the sign-off run:
+Each threshold of the flash, with its ladder taps, is measured on the whole
+clocked comparator under mismatch by the flash mismatch bench
+(``bench/flash_mismatch.sp``, schematic): every comparator gets its own input
+through 10 kOhm a side, and a servo in the testbench steps that input by a
+halving step after each decision until it limit-cycles about the threshold,
+which is read as the mean of the sampled input over the last six edges. The
+error is taken against the ideal place (j - 4) x 8 mV. A known 1 mV in
+series with one input reads back within 0.1 uV. Eight samples at each corner
+(bench runs of commit cb54f46, the comparator of the sign-off run), in mV:
+
+==========  =============  =============  =============
+Comparator  tt             ss_cold        ff_hot
+            rms / worst    rms / worst    rms / worst
+==========  =============  =============  =============
+1           0.65 / 1.02    0.52 / 0.99    1.06 / 1.68
+2           1.10 / 1.73    1.22 / 1.93    1.00 / 1.73
+3           1.12 / 1.58    1.10 / 1.61    1.24 / 1.92
+4           0.76 / 1.57    0.74 / 1.43    0.96 / 1.90
+5           0.60 / 1.15    0.56 / 0.99    0.87 / 1.79
+6           0.80 / 1.92    0.83 / 2.02    0.88 / 1.71
+7           0.79 / 1.27    0.97 / 1.58    0.67 / 0.88
+all         0.92 / 1.92    0.90 / 2.02    1.03 / 1.92
+==========  =============  =============  =============
+
+With the comparator of commit 2971346 the same bench read 1.93 mV rms at tt
+(worst 3.85 mV) and 1.59 mV at ss_cold, and at ff_hot three of eight samples
+held a threshold beyond its 8 mV range. The row ``flash_threshold_error``
+holds the worst error to 3 mV at every corner in CI (sign-off run below).
+The preamplifier tails keep at least 76 mV above saturation at ss_cold,
+kickback included (15 mV before).
+
+Decision time of one comparator from the rising clock to its latch output at
+10 uV of overdrive, the slower sign (comparator bench, schematic), and the
+flash's supply current, on commit cb54f46:
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-10 mV (ns)                1.16     1.81      1.04
-1 mV (ns)                 1.40     2.47      1.31
-100 uV (ns)               1.62     3.01      1.53
-10 uV (ns)                1.91     4.81      1.74
-ladder step (mV)          8.05     7.95      8.14
-outer thresholds (mV)     -24.38,  -23.99,   -24.26,
-                          +24.08   +23.97    +24.45
-direct-path step (mV)     -3.08    -2.70     -3.43
-flash current (uA)        102      87        127
+decision at 10 uV (ns)    2.82     15.3      1.62
+flash current (uA)        118      97        152
 ========================  =======  ========  ========
+
+The thresholds without mismatch (quantizer bench at tt) are -23.97, -16.05,
+-8.12, -0.19, 7.98, 15.91 and 23.84 mV. The larger reference pairs carry more
+of each partner comparator's decision into the shared taps, so the outer
+thresholds sit about 0.2 mV nearer zero than before. The resize adds about
+0.68 pF to each side of the quantizer sum node and 43 fF to each
+preamplifier output, and the loop delay rose from 0.69 T to 0.80 T at tt, for
+which the loop was rescaled (doc/design.rst, Loop filter).
 
 Overload
 --------
@@ -385,24 +432,25 @@ The margin is the closest the quantizer input came, just before a rising
 clock edge, to the threshold of code 7 or of code 0.
 
 With four mismatch samples a corner (``make overload-mismatch``, run once
-outside CI, the tt samples on commit 2cf4b1b and the others on 466598d, whose
-circuits are those of the sign-off run), each figure is the range over the
-samples of the worse sign:
+outside CI on commit 6990f70, whose circuits are those of the sign-off run
+below), each figure is the range over the samples of the worse sign:
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss_cold      ff_hot
 ==============================  ===========  ===========  ===========
-headroom from either rail (mV)  769 to 782   683 to 703   842 to 866
-quantizer codes                 1 to 7       1 to 6       1 to 6
-margin to full code (mV)        3.6 to 6.7   5.4 to 8.1   0.4 to 8.2
+headroom from either rail (mV)  777 to 793   694 to 708   848 to 863
+quantizer codes                 1 to 6       1 to 6       1 to 6
+margin to full code (mV)        5.64 to      5.82 to      4.98 to
+                                6.78         7.61         6.03
 ==============================  ===========  ===========  ===========
 
-Sample 3 at tt reached code 7 on one word, decided with the quantizer input
-5.2 mV inside the threshold, so one comparator with its ladder taps was about
-5 mV off there, and sample 4 at ff_hot came within 0.4 mV of full code. The
-overload rows, judged without mismatch, are met at every corner, but the
-quantizer does not stay below full code over mismatch. doc/failures.rst
-gives the cause and the remedies, which are not built yet.
+No sample reached code 0 or code 7. The margin is taken against the ladder
+taps, and each comparator's own offset (about 1 mV rms, Quantizer) comes on
+top of it, so the smallest margin, 4.98 mV at ff_hot, is about 4.8 times
+the comparators' spread there. With the comparators of commit 2971346 one of
+the four samples at tt reached code 7 and one at ff_hot came within 0.4 mV
+of full code (commits 2cf4b1b and 466598d). The runs without mismatch in
+the same command read 7.17, 7.22 and 4.97 mV of margin.
 
 SNDR and the model
 ------------------
@@ -428,6 +476,28 @@ middle comparator sits at -4.7 mV against 0, so the flash's thresholds are
 uneven by more than half a step. A comparator offset of this size is 2.3
 times the planned sigma of 2 mV. The same comparator offsets limit the
 margin to full code in overload (below).
+
+The direct path's step follows VDDA, since the retime block's drivers swing
+the whole supply into the quantizer sum. ``make supply-step``
+(``bench/supply_step.py``, model) takes the block simulations at tt and runs
+the model with the step and its zero scaled to 1.62 V and to 1.98 V: SNDR as
+above, and the quantizer input's distance from the thresholds of full code at
++-15 mV on +-12.1 mV of plate offset (run on commit 04529e1, tt, no
+mismatch):
+
+===============================  ============  ============
+Figure                           VDDA 1.62 V   VDDA 1.98 V
+===============================  ============  ============
+direct-path step (mV)            -3.84         -4.70
+SNDR (dB)                        72.4          73.3
+margin to full code (mV)         5.48          3.91
+===============================  ============  ============
+
+The step's 20% spread over the supply range moves SNDR by under 1 dB. At
+1.98 V the larger step drives the quantizer input further after each chop
+reversal, and the model's margin falls by 1.6 mV. The overload bench on
+transistors at ff_hot (1.98 V) reads 4.97 mV of margin without mismatch and
+at least 4.98 mV over four samples.
 
 .. image:: model_spectrum.png
 

@@ -23,62 +23,74 @@ doc/design.rst describes the loop, the timing and the ports of every block.
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` in a fresh clone of commit
-57edacf with an empty HOME (`signoff run signoff/core.toml`, which ended in
-SIGNOFF PASS, then `signoff run signoff/wrachop.toml`, which ended in
-SIGNOFF PASS; `signoff/pending` lists only the missed stretch targets and the reading-error goal, which gate nothing). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by
-`layout/core.py`, and every bench that holds it simulates its extracted
-netlist, while the other blocks are schematics with estimated wire loads.
-signoff labels these rows "met on the schematic" because their benches also
-hold schematic blocks, so the benches check for the extracted core
-themselves. The SNDR comes from the real-number model of the modulator
-(`model/`), whose parameters are taken from block simulations of the
-extracted core and the schematic blocks at each run's corner and mismatch
-sample. The offset and SNDR figures are the worst of their mismatch samples.
+Figures from the sign-off run of `.ci/run` in a fresh clone of commit
+6990f70 with an empty HOME (`signoff run signoff/core.toml`, which ended in
+SIGNOFF PASS, then `signoff run signoff/wrachop.toml`). Every row of
+`signoff/wrachop.toml` was met in that run but the three rows of the logic
+flow, whose command was stopped at its 30-minute time-out while up to ten
+other simulations of an outside-CI run shared the eight cores, so the run
+ended in SIGNOFF FAIL. The flow's figures below are from a run of the flow
+bench alone on the same commit (doc/benchmarks.rst). The core (chopper,
+R_in, ota1, C1 and the DAC) is drawn by `layout/core.py`, and every bench
+that holds it simulates its extracted netlist, while the other blocks are
+schematics with estimated wire loads. signoff labels these rows "met on the
+schematic" because their benches also hold schematic blocks, so the benches
+check for the extracted core themselves. The SNDR comes from the real-number
+model of the modulator (`model/`), whose parameters are taken from block
+simulations of the extracted core and the schematic blocks at each run's
+corner and mismatch sample. The offset, SNDR and flash figures are the worst
+of their mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| reading error at full scale (% FS) | 0.5 at tt, 1 | 0.485 | 0.623 | 0.181 | extracted | channel |
-| model against transistors at +15 mV, code difference (%) | 1 | 0.219 | 0.263 | 0.043 | model, extracted | channel |
-| SNDR at -1 dBFS in 5 kHz, worst of 4 samples at -40 C and 125 C (dB) | at least 62 | | 64.45 | | model | sndr |
-| residual offset, one spin, worst of 8 mismatch samples (uV) | 20 | 0.197 | 0.336 | 0.244 | extracted | offset |
-| gain error (%) | 0.5 | 0.253 | 0.313 | 0.000 | extracted | gain |
-| input noise at 20 kHz, 125 C (nV/rtHz, estimate from .noise) | 40 | 28.3 | 29.8 | 26.6 | extracted | noise |
-| integrator headroom in overload (mV) | at least 200 | 787 | 703 | 864 | extracted | overload |
+| reading error at full scale (% FS) | 0.5 at tt, 1 | 0.108 | 0.465 | 0.279 | extracted | channel |
+| model against transistors at +15 mV, code difference (%) | 1 | 0.037 | 0.304 | 0.310 | model, extracted | channel |
+| SNDR at -1 dBFS in 5 kHz, worst of 4 samples at -40 C and 125 C (dB) | at least 62 | | 67.87 | | model | sndr |
+| residual offset, one spin, worst of 8 mismatch samples (uV) | 20 | 0.240 | 0.390 | 0.279 | extracted | offset |
+| gain error (%) | 0.5 | 0.066 | 0.194 | 0.288 | extracted | gain |
+| input noise at 20 kHz, 125 C (nV/rtHz, estimate from .noise) | 40 | 29.0 | 30.5 | 27.4 | extracted | noise |
+| integrator headroom in overload (mV) | at least 200 | 785 | 703 | 860 | extracted | overload |
 | quantizer codes in overload | 1 to 6 | 1 to 6 | 1 to 6 | 1 to 6 | extracted | overload |
-| quantizer input from the threshold of full code in overload (mV) | | 6.7 | 6.9 | 5.2 | extracted | overload |
-| VDDA current (mA) | 1.1 at tt | 0.575 | 0.409 | 0.864 | extracted | channel |
-| first integrator phase margin (deg) | 60 | 78.3 | 79.0 | 76.7 | schematic | loop1 |
-| first integrator CMFB phase margin (deg) | 45 | 58.1 | 58.8 | 52.9 | schematic | loop1 |
-| second integrator phase margin (deg) | 60 | 94.0 | 103.1 | 84.0 | schematic | loop2 |
+| quantizer input from the threshold of full code in overload (mV) | | 7.17 | 7.22 | 4.97 | extracted | overload |
+| VDDA current (mA) | 1.1 at tt | 0.591 | 0.418 | 0.891 | extracted | channel |
+| first integrator phase margin (deg) | 60 | 78.4 | 79.1 | 76.9 | schematic | loop1 |
+| first integrator CMFB phase margin (deg) | 45 | 57.9 | 58.9 | 52.4 | schematic | loop1 |
+| second integrator phase margin (deg) | 60 | 94.1 | 103.1 | 84.1 | schematic | loop2 |
 | second integrator CMFB phase margin (deg) | 45 | 77.7 | 80.2 | 74.6 | schematic | loop2 |
 | bias settling after a 1 us ramp (us) | 10 | 2.38 | 2.92 | 1.91 | schematic | startup |
 | failed checks of the logic testbench | 0 | 0 | | | RTL, ideal model loop | logic |
 | unknown output bits after reset | 0 | 0 | | | RTL | logic |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.742 | | | routed logic | flow |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.156 | | | routed logic | flow |
-| routing and antenna violations | 0 | 0 | | | routed logic | flow |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | FLOW_SETUP | | | routed logic | flow |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | FLOW_HOLD | | | routed logic | flow |
+| routing and antenna violations | 0 | FLOW_VIOLATIONS | | | routed logic | flow |
 | live words whose weight is not that of their count (own row) | 0 | 0 | 0 | 0 | extracted | channel |
-| sense switch on-resistance (Ohm, own row; 95.9 at ss, 125 C) | 100 | 54.4 | 57.8 | 64.5 | schematic | switches |
-| R_in against R_e, worst element and side (% of 1/63, core.toml) | 0.1 | 0.0000 | 0.0000 | 0.0027 | extracted | ratio |
+| flash threshold against its ideal place, worst of 8 mismatch samples (mV, own row) | 3 | 1.92 | 2.02 | 1.92 | schematic | flash_mismatch |
+| sense switch on-resistance (Ohm, own row; 76.6 at ss, 125 C) | 100 | 43.5 | 46.2 | 51.6 | schematic | switches |
+| longest sense gap (ns, own row) | 5 | 3.27 | 4.24 | 2.71 | schematic | switches |
+| R_in against R_e, worst element and side (% of 1/63, core.toml) | 0.1 | 0.0001 | 0.0000 | 0.0035 | extracted | ratio |
 
-The reading error at tt is 0.25% of front-end gain error and 0.19% from the
-loop's own tracking at the chop reversals (doc/failures.rst), so the goal of
-0.25% at tt is not reached; the model reads the same tracking term, about
-0.2%. The offset bench reads the input where it enters the first integrator,
-and known inputs read back through it within 0.17 uV at every corner
-(`make readback`, doc/datasheet.rst), so the 5 uV stretch target is met by
-all 24 samples. The 65 dB SNDR stretch target is missed by one of the four
-mismatch samples at both temperatures, in which a comparator sits 4.7 mV
-off. With four mismatch
-samples a corner, run once outside CI, one sample at tt reached quantizer
-code 7 in overload, because a comparator's offset took most of the 5 to 7 mV
-of margin to full code; the overload rows, judged without mismatch, are met.
-The three planted faults of `signoff/wrachop.toml` (the bias start-up gate,
-DAC element 3 drawn with six strips, the decimator's hold-off of 2) and the
-one of `signoff/core.toml` (one R_in's strips drawn short) are each caught by
-their row. doc/datasheet.rst gives the channel's figures in full, with the
-crossed corners and the plots, and doc/benchmarks.rst the run times.
+The reading error at tt fell from 0.485% to 0.108% of full scale. The
+decimator's scale now divides out the ideal loop's own gain for the chopped
+input (0.21%), and ota1 sinks the DAC's common-mode current at its inputs,
+which had flowed back through the plate and added to the bias current in the
+Hall EMF (0.22%, doc/failures.rst). The offset bench reads the input where it
+enters the first integrator, and known inputs read back through it within
+0.17 uV at every corner (`make readback`, doc/datasheet.rst), so the 5 uV
+stretch target is met by all 24 samples. The comparators were resized so
+that each threshold, with its ladder taps, lies within about 1 mV rms of its
+ideal place under mismatch on the whole clocked comparator (1.9 mV before),
+and the loop was rescaled for the longer loop delay that this costs
+(doc/design.rst). The 65 dB SNDR stretch target is now met by every sample
+at both temperatures, and with four mismatch samples a corner, run once
+outside CI (`make overload-mismatch`), no sample reaches code 0 or 7 in
+overload, with at least 4.98 mV of margin to full code. The sense and
+chopper switches and the drivers' delay were resized, so every switch row
+keeps at least 10% of margin. The three planted faults of
+`signoff/wrachop.toml` (the bias start-up gate, DAC element 3 drawn with six
+strips, the decimator's hold-off of 2) and the one of `signoff/core.toml`
+(one R_in's strips drawn short) are each caught by their row.
+doc/datasheet.rst gives the channel's figures in full, with the crossed
+corners and the plots, and doc/benchmarks.rst the run times.
 
 ## Use
 
