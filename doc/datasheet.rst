@@ -180,8 +180,8 @@ Every figure of this table comes from the sign-off run of ``.ci/run`` in a
 fresh clone of commit 6990f70, but the flow's. In that run every row was met
 but the three of the flow, whose command reached its 30-minute time-out
 while an outside-CI run of ten more simulations shared the machine, so the
-run ended in SIGNOFF FAIL. The flow's rows are from the flow bench run alone
-on the same commit (doc/benchmarks.rst). The bias settles by the end of a
+run ended in SIGNOFF FAIL. The flow's rows are those of the sign-off run of
+commit 57edacf, before the decimator's scale constant changed. The bias settles by the end of a
 1 ms ramp at every corner (0 us). The stretch targets of 5 uV of offset and
 65 dB of SNDR are met by every sample. The logic and flow rows are judged
 once, since no corner of the channel bears on them.
