@@ -3,6 +3,45 @@ Bench run times
 
 The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
 then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
+
+Run of commit 6990f70
+---------------------
+
+The circuits of the margins (the resized comparators, the rescaled loop, the
+resized switches and drivers, ota1's input sinks) and the flash mismatch
+bench were first run through ``.ci/run`` in a fresh clone of commit 6990f70
+while an outside-CI run of the overload bench with mismatch (``make
+overload-mismatch``, ten simulations at first, four later) shared the eight
+cores for the first 25 minutes, at a load of up to 13. That run took 71.1
+minutes of wall time and 436 CPU-minutes, and ended in SIGNOFF FAIL only
+because the flow's command reached its 30-minute time-out (it had taken 14
+to 16 minutes in the runs below); every other row was met. Its runs took
+about twice their earlier minutes: channel 54.7 to 63.0 minutes, overload
+35.4 to 40.9, offset 4.3 to 10.4 (131 in all, one run taking a second pass),
+gain 9.6 to 10.7, flash mismatch 0.5 to 1.0 (17.7 in all for its 24 runs),
+sndr 1.0 to 1.5 and switches 0.8 to 0.9. On eight logical cores shared by
+up to 18 processes each run also spends more CPU time, so neither its wall
+time nor its CPU-minutes measures the design's cost. 
+
+A second run, of commit ce12338 (documents and the flow's time-out after
+6990f70), started on a machine with nothing else running and had not ended
+when this was written: after 31 minutes its channel runs had reached 545 to
+628 of their 1,056 clocks, about half the speed of the run of commit
+15eed29, and its flow finished in about 28 minutes. To tell the machine from
+the circuits, the gain bench at tt of commit 2971346 and that of commit
+ce12338 were run side by side on the same machine while that run went on:
+699 s and 742 s of CPU (828 s and 931 s of wall time), against 5.2 to 5.9
+minutes for the same bench of commit 2971346 in the run of commit 15eed29.
+The front end's new devices (wider switches, ota1's input sinks, the
+drivers' low-Vt stage) cost about 6%, and the machine ran about twice as
+slow as in that run. The flow's time-out in ``signoff/wrachop.toml`` was
+raised from 30 to 60 minutes for such a machine. The cost of the whole
+sign-off with the new circuits on a machine of the earlier speed is not
+measured yet, and ``signoff/pending`` keeps the cost goal open.
+
+Earlier runs
+------------
+
 Its run in a fresh clone of commit 57edacf, with an empty HOME and nothing
 else on the machine, took 43.3 minutes of wall time and 292 CPU-minutes on 8
 cores (user and system time of the whole run, from ``/usr/bin/time``), of

@@ -159,13 +159,13 @@ plate bias              200 uA
      - RTL
    * - worst setup slack, slow and fast Liberty (ns)
      - at least 0
-     - 2.742
+     - 2.751
      -
      -
      - routed logic
    * - worst hold slack, slow and fast Liberty (ns)
      - at least 0
-     - 0.156
+     - 0.141
      -
      -
      - routed logic
@@ -180,8 +180,8 @@ Every figure of this table comes from the sign-off run of ``.ci/run`` in a
 fresh clone of commit 6990f70, but the flow's. In that run every row was met
 but the three of the flow, whose command reached its 30-minute time-out
 while an outside-CI run of ten more simulations shared the machine, so the
-run ended in SIGNOFF FAIL. The flow's rows are those of the sign-off run of
-commit 57edacf, before the decimator's scale constant changed. The bias settles by the end of a
+run ended in SIGNOFF FAIL. The flow's rows are from the flow bench of the
+next run of ``.ci/run``, on commit ce12338 with the same circuits and logic. The bias settles by the end of a
 1 ms ramp at every corner (0 us). The stretch targets of 5 uV of offset and
 65 dB of SNDR are met by every sample. The logic and flow rows are judged
 once, since no corner of the channel bears on them.
@@ -461,21 +461,21 @@ RTL, 4096 codes in Verilator with a -1 dBFS tone (13.37 mV peak at the
 plate) on FFT bin 409 (998.5 Hz) over the plate offset. SNDR is taken over 0
 to 5 kHz without the DC bin. Every model parameter comes from a block
 simulation at the run's corner and mismatch sample on the extracted core
-(sndr bench, in the sign-off run of ``.ci/run`` on commit 57edacf):
+(sndr bench, in the sign-off run of ``.ci/run`` on commit 6990f70):
 
 =======================  ========================  ========================
 Figure                   ss_cold, -40 C            ss_cold, 125 C
 =======================  ========================  ========================
-SNDR, samples 1 to 4     75.34, 74.98, 74.11,      73.10, 73.10, 72.63,
-(dB)                     64.45                     64.76
+SNDR, samples 1 to 4     73.48, 73.63, 74.29,      72.51, 72.49, 72.36,
+(dB)                     67.87                     68.08
 =======================  ========================  ========================
 
-The row (62 dB) is met in every sample. The stretch target of 65 dB is
-missed by sample 4 at both temperatures, in which the threshold of the
-middle comparator sits at -4.7 mV against 0, so the flash's thresholds are
-uneven by more than half a step. A comparator offset of this size is 2.3
-times the planned sigma of 2 mV. The same comparator offsets limit the
-margin to full code in overload (below).
+The row (62 dB) and the stretch target of 65 dB are met in every sample.
+Sample 4 remains the lowest at both temperatures: the model takes each
+comparator's threshold from its preamplifier balanced with the latch in
+reset, and there the middle comparator's threshold sits 2.5 mV off. With the
+comparators of commit 2971346 it sat 4.7 mV off and the same sample read
+64.45 and 64.76 dB.
 
 The direct path's step follows VDDA, since the retime block's drivers swing
 the whole supply into the quantizer sum. ``make supply-step``
@@ -581,9 +581,11 @@ makes 29 checks: full scale of each sign, over-range of each sign with OVR
 and saturation and the return from it, both demodulation modes and their
 gain match, a mode change at a spin boundary with VALID low for three
 periods, and a reset in the middle of a spin, after which the first VALID
-must come at exactly the 3,107th clock. Codes must lie within 82 codes
-(0.5% of full scale) of the ideal, and within 164 where a code spans an
-input step, because the ideal loop reads about 0.2% high (above).
+must come at exactly the 3,107th clock. Codes must lie within 41 codes
+(0.25% of full scale) of the ideal, since the decimator divides out the
+ideal loop's gain, and within 82 where a code spans an input step, which
+takes up to 52 codes from +15 to -15 mV (logic bench of the sign-off run of
+commit 6990f70).
 
 =================================  =======
 Figure                             Value
@@ -595,25 +597,25 @@ unknown output bits after reset    0
 With the decimator's hold-off counter reset to 2, VALID rises one period
 early and the testbench reports two failed checks.
 
-The logic goes through the kit's OpenROAD flow on sky130hd (flow bench,
-same run) at 10.24 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff,
+The logic goes through the kit's OpenROAD flow on sky130hd (flow bench of
+the run of ``.ci/run`` on commit ce12338) at 10.24 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff,
 1.95 V, -40 C) Liberty corners and a 5% derate:
 
 =================================  ==========
 Figure                             Value
 =================================  ==========
-worst setup slack (ns)             2.742
-worst hold slack (ns)              0.156
+worst setup slack (ns)             2.751
+worst hold slack (ns)              0.141
 routing and antenna violations     0
-standard cells                     4,902
-cell area (um2)                    39,709
-die area (um2)                     82,077
+instances before taps and fill     3,978
+design area (um2)                  41,335
+die area (um2)                     85,112
 =================================  ==========
 
-The worst setup path is PH[3] at the slow corner against its output budget
+In the run of commit 57edacf the worst setup path was PH[3] at the slow corner against its output budget
 of T/2 - 5 ns, and the worst hold path is between registers at the fast
-corner. The cell count holds 1,050 tap cells, and synthesis uses Booth
-recoding for the constant multiply of the output scale.
+corner. Synthesis uses Booth recoding for the constant multiply of the
+output scale.
 
 Crossed corners
 ---------------

@@ -386,7 +386,8 @@ the sine weight changes fastest. The term is a property of the loop and not a
 circuit error. Feeding the chopped input forward into the quantizer sum, so
 that V2 carries no chopped signal, would remove it. The decimator divides by
 the ideal loop's gain at full scale instead (doc/design.rst, Signal scale),
-which takes 0.189% off the reading at every corner.
+which took 0.189% off the reading at every corner with the loop of commit
+ff9b34f and takes 0.211% with the loop rescaled at 0.82 T.
 
 The front end's own part was traced with the gain bench at tt on the
 extracted core of commit 2971346, where it reads 0.2525%. Each variant made

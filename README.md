@@ -29,10 +29,10 @@ SIGNOFF PASS, then `signoff run signoff/wrachop.toml`). Every row of
 `signoff/wrachop.toml` was met in that run but the three rows of the logic
 flow, whose command was stopped at its 30-minute time-out while up to ten
 other simulations of an outside-CI run shared the eight cores, so the run
-ended in SIGNOFF FAIL. The last sign-off run that completed the flow (commit 57edacf) gave 2.742 ns of setup slack, 0.156 ns
-of hold slack and no violation; the decimator's scale constant has changed
-since. The core (chopper,
-R_in, ota1, C1 and the DAC) is drawn by `layout/core.py`, and every bench
+ended in SIGNOFF FAIL. The flow's figures below are from the next run of
+`.ci/run`, on commit ce12338 with the same circuits and logic, in which the
+flow took about 28 minutes; that run had not ended when these figures were
+written (doc/benchmarks.rst). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by `layout/core.py`, and every bench
 that holds it simulates its extracted netlist, while the other blocks are
 schematics with estimated wire loads. signoff labels these rows "met on the
 schematic" because their benches also hold schematic blocks, so the benches
@@ -61,9 +61,9 @@ of their mismatch samples.
 | bias settling after a 1 us ramp (us) | 10 | 2.38 | 2.92 | 1.91 | schematic | startup |
 | failed checks of the logic testbench | 0 | 0 | | | RTL, ideal model loop | logic |
 | unknown output bits after reset | 0 | 0 | | | RTL | logic |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | timed out | | | routed logic | flow |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | timed out | | | routed logic | flow |
-| routing and antenna violations | 0 | timed out | | | routed logic | flow |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.751 | | | routed logic | flow |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.141 | | | routed logic | flow |
+| routing and antenna violations | 0 | 0 | | | routed logic | flow |
 | live words whose weight is not that of their count (own row) | 0 | 0 | 0 | 0 | extracted | channel |
 | flash threshold against its ideal place, worst of 8 mismatch samples (mV, own row) | 3 | 1.92 | 2.02 | 1.92 | schematic | flash_mismatch |
 | sense switch on-resistance (Ohm, own row; 76.6 at ss, 125 C) | 100 | 43.5 | 46.2 | 51.6 | schematic | switches |
