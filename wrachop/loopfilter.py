@@ -85,6 +85,9 @@ def overload(a, b, direct, delay, offset, hall, steps=6, step=256):
     s1 = s2 = 0.0
     level = 0.0
     highest, lowest, codes = -np.inf, np.inf, set()
+    # pieces of constant input and level between two samples
+    pieces = sorted({(0.0, "start"), (delay, "dac"), (0.5, "chop")})
+    times = [t for t, _ in pieces] + [1.0]
     for n in range(steps * step):
         chop = 1.0 if (n // step) % 2 == 0 else -1.0
         y = a * s1 + b * s2 - direct * level
@@ -93,12 +96,8 @@ def overload(a, b, direct, delay, offset, hall, steps=6, step=256):
             highest, lowest = max(highest, y), min(lowest, y)
             codes.add(code)
         new_level = 2.0 * code - (LEVELS - 1)
-        # pieces of constant input and level to the next sample
-        edge = 0.5
         last = n + 1 == steps * step
         next_chop = chop if last or ((n + 1) // step) == (n // step) else -chop
-        pieces = sorted({(0.0, "start"), (delay, "dac"), (edge, "chop")})
-        times = [t for t, _ in pieces] + [1.0]
         for (t, kind), t_next in zip(pieces, times[1:]):
             if kind == "dac":
                 level = new_level

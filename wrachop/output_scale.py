@@ -31,7 +31,7 @@ class ScaleError(BenchError):
 
 
 def ideal_loop(v_u_uv):
-    """ideal_parameters() with its DAC elements at v_u_uv, as the RTL's V_U_UV sets them."""
+    """The design's ideal loop with v_u at v_u_uv, as the RTL's V_U_UV sets it."""
     return model.ideal_parameters(v_u_uv * 1e-6)
 
 
