@@ -31,9 +31,10 @@ xm1n d1n INN tail tail sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.
 * 22 uA fixed share of the load; long and wide to hold its flicker noise below the pair's
 xm3p d1p IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=88 l=16 ad=25.52 as=25.52 pd=176.58 ps=176.58
 xm3n d1n IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=88 l=16 ad=25.52 as=25.52 pd=176.58 ps=176.58
-* about 8 uA set by the common-mode loop, range 0 to 20 uA; w/l=1 keeps it saturated at ff, 125 C
-xm4p d1p ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4n d1n ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* about 8 uA set by the common-mode loop, range 0 to 20 uA; w/l=1 keeps it saturated at ff, 125 C.
+* 16 um2, not larger: the gates on ncm set the common-mode loop's second pole
+xm4p d1p ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4n d1n ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
 * 100 uA at 0.5 uA/um for gm against the 63k load
@@ -75,5 +76,5 @@ xmd1 dc1 dc1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10
 xmd2 dc2 dc2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * twice the pair current into the diode that m4 copies
 xmm ncm dc2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnd ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnd ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ota1

@@ -848,7 +848,12 @@ def assemble(layout, name, rows, caps, pins, supplies, extra_wells=(), spans=Non
     reach = connect_terminals(sk, placed, tracks)
 
     ground, supply = supplies
-    cap_x = x_end + 3.0 + 2.4
+    count = {}
+    for channel in tracks:
+        for _, net in channel:
+            count[net] = count.get(net, 0) + 1
+    inner_caps = sorted({net for top_net, bottom_net, _, _ in caps for net in (top_net, bottom_net)} - set(pins) - set(supplies))
+    cap_x = x_end + 3.0 + 2.4 + len(inner_caps) * COLUMN_PITCH
     cap_y = rail + 3.0
     stubs = {}
     for top_net, bottom_net, w, l in caps:
@@ -859,10 +864,6 @@ def assemble(layout, name, rows, caps, pins, supplies, extra_wells=(), spans=Non
     height = max(top + 0.7 + rail, cap_y + rail)
     width = cap_x + max(w for _, _, w, _ in caps) + 0.7
 
-    count = {}
-    for channel in tracks:
-        for _, net in channel:
-            count[net] = count.get(net, 0) + 1
     nets = sorted({net for net in count if count[net] > 1} | set(pins) | set(stubs) | set(supplies))
     taken = [y for points in stubs.values() for _, y in points]
     pin_y = {}
@@ -875,26 +876,48 @@ def assemble(layout, name, rows, caps, pins, supplies, extra_wells=(), spans=Non
             y = base + (step + 1) // 2 * 1.2 * (1 if step % 2 else -1)
         taken.append(y)
         pin_y[net] = y
-    slot = 0
-    placement = {}
-    for net in nets:
-        columns = placement[net] = [0.6 + 0.6 + slot * COLUMN_PITCH]
-        slot += 1
-        if net in supplies:
-            columns.append(x_end - 1.0)
-            if net == supply:
-                columns[-1] -= COLUMN_PITCH
-        ends = [y for _, y in stubs.get(net, [])] + ([pin_y[net]] if net in pin_y else [])
+
+    def ends(net):
+        found = [y for _, y in stubs.get(net, [])] + ([pin_y[net]] if net in pin_y else [])
         if net == ground:
-            ends.append(rail / 2)
+            found.append(rail / 2)
         if net == supply:
-            ends.append(height - rail / 2)
-        for x in columns:
-            draw_column(sk, x, net, tracks, ends)
+            found.append(height - rail / 2)
+        return found
+
+    def extent(net):
+        ys = [y for channel in tracks for (_, name), y in channel.items() if name == net] + ends(net)
+        return min(ys) - 0.6, max(ys) + 0.6
+
+    # pins and supplies have their columns on the left edge, by the pins; a net on a capacitor
+    # has its column between the islands and the capacitors, and any other net one over its own
+    # vias, so that no inner node of the amplifier runs the width of the cell
+    edge = [net for net in nets if net in pin_y or net in supplies]
+    placement = {net: [0.6 + 0.6 + slot * COLUMN_PITCH] for slot, net in enumerate(edge)}
+    for net in supplies:
+        placement[net].append(x_end - 1.0 - (COLUMN_PITCH if net == supply else 0.0))
+    busy = [(x, *extent(net)) for net in edge for x in placement[net]]
+    for slot, net in enumerate(inner_caps):
+        placement[net] = [x_end + 0.6 + slot * COLUMN_PITCH]
+    for net in nets:
+        if net in placement:
+            continue
+        low, high = extent(net)
+        xs = sorted(x for (_, _, name), points in reach.items() if name == net for x in points)
+        centre = snap(xs[len(xs) // 2])
+        for step in itertools.count():
+            x = centre + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)
+            if all(abs(x - other) >= COLUMN_PITCH or high < bottom or low > top_y for other, bottom, top_y in busy):
+                break
+        placement[net] = [x]
+        busy.append((x, low, high))
+    for net in nets:
+        for x in placement[net]:
+            draw_column(sk, x, net, tracks, ends(net))
         for px, py in stubs.get(net, []):
-            stub(sk, columns[0], px, py)
+            stub(sk, placement[net][0], px, py)
         if net in pin_y:
-            stub(sk, columns[0], 0.0, pin_y[net])
+            stub(sk, placement[net][0], 0.0, pin_y[net])
     draw_tracks(sk, tracks, reach, placement)
     sk.rect("met3", 0.0, 0.0, width, rail)
     sk.rect("met3", 0.0, height - rail, width, height)
@@ -931,7 +954,7 @@ def draw_ota1(layout):
              + pairs("A", 1, "VSSA", "ncm", {"A": "d1n"}))
     sense = [("dc1", "cmg", "ctail"), ("ctail", "VCM", "dc2"), ("dc2", "VCM", "ctail"), ("ctail", "cmg", "dc1")]
     row2 = [island(mos, "nfet", 20, 16, bias, lvt=True, body="VSSA"),
-            island(mos, "nfet", 3, 6, sinks, lvt=True, body="VSSA"),
+            island(mos, "nfet", 2, 4, sinks, lvt=True, body="VSSA"),
             island(mos, "nfet", 5, 1, sense, lvt=True, body="VSSA"),
             island(mos, "nfet", 1, 1, [("ncas", "ncas", "VSSA")], lvt=True, body="VSSA"),
             island(mos, "nfet", 2, 16, [("INP", "IBIAS", "VSSA"), ("VSSA", "IBIAS", "INN")], lvt=True, body="VSSA"),
