@@ -62,10 +62,12 @@ iin 0 xcore.vgn dc 0 ac 0
 ifl xcore.xota.cmg xcore.xota.cms dc 0 ac 0
 icm 0 xcore.xota.cmg dc 0 ac 0
 
-* replicas of c1 and of the gate resistor, to scale the floating injections
+* replicas of c1 and of the gate resistor, to scale the floating injections; the met4 over
+* met3 that the extraction finds across each half of c1 (172 and 175 fF) is part of that branch
 vc1 rc1 0 dc 0 ac 1
 xc1a rc1 0 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 xc1b rc1 0 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
+cc1w rc1 0 173f
 vrg rg1 0 1
 xrg rg1 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
 
