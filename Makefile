@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := channel overload offset gain noise loop1 loop2 startup ota1 ota2 comparator quantizer switches sndr logic flow
 
-.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings supply-step datasheet plots rtl output-scale layout layout-png clean
+.PHONY: all check test signoff $(BENCHES) record-codes overload-mismatch readback crossings supply-step ota1-drawn datasheet plots rtl output-scale layout layout-png clean
 
 all: rtl layout test
 
@@ -48,6 +48,10 @@ crossings: layout
 # the model with the direct path's step at each end of the supply range, run once outside CI
 supply-step: layout
 	signoff sim bench/studies.toml supply_step --corner tt --out build/signoff/supply_step
+
+# ota1's open-loop bench with ota1 extracted from its drawing in the core, run once outside CI
+ota1-drawn: layout
+	signoff sim bench/drawn_ota1.toml ota1 --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/ota1-drawn
 
 datasheet: layout
 	signoff sim $(CONFIG) ota1 ota2 comparator quantizer switches --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/datasheet
