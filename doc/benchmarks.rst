@@ -4,6 +4,43 @@ Bench run times
 The sign-off is run by ``.ci/run``. It draws the core, runs the unit tests,
 then ``signoff run signoff/core.toml`` and ``signoff run signoff/wrachop.toml``.
 
+Run of commit 0ed71f2
+---------------------
+
+The fresh-clone run of ``.ci/run`` on commit 0ed71f2, with an empty HOME and
+nothing else on the machine but a few seconds of layout extraction, took
+38.8 minutes of wall time on 8 cores and 274.6 CPU-minutes (the shell's
+``times`` for all its children, 272.8 user and 1.8 system), and both
+configurations ended in SIGNOFF PASS. The minutes of each run are read from
+its run folder (first to last file, each run holding one core):
+
+================  =====  ==================  ==============
+Bench             Runs   Minutes a run       Minutes, all
+================  =====  ==================  ==============
+channel           3      30.0 to 35.0        96.7
+overload          3      17.1 to 19.3        53.7
+offset            24     2.0 to 4.3          60.1
+gain              3      6.2 to 6.8          19.6
+flow              1      15.0 (OpenROAD      15.0
+                         on one core)
+flash_mismatch    24     0.36 to 0.83        12.1
+sndr              8      0.66 to 1.11        6.9
+switches          4      0.65 to 0.83        2.9
+loop1             5      0.07 to 0.14        0.5
+noise, loop2,     13     under 0.2 each      0.7
+startup, logic
+faults            15     2.7 in all (sndr    about 8
+                         8 runs, startup
+                         6, logic 1)
+================  =====  ==================  ==============
+
+The flow, whose logic has not changed, took 15.0 minutes against 15.9 in the
+run of commit 57edacf and 14.0 in that of commit f5efafd, so the machine ran
+at about the speed of those runs, and the run misses the plan's 35 minutes
+and 250 CPU-minutes: ``signoff/pending`` keeps the cost goal. The loop1
+bench holds the extracted core, the plate and the switchbox, and takes 4 to
+8 seconds a run.
+
 Run of commit 6990f70
 ---------------------
 
@@ -127,9 +164,10 @@ as alone, which the earlier runs put at 1.4 times faster than with every
 core busy (80.7 s against 57.6 s for the same 64 clocks of the modulator).
 The 292 CPU-minutes of the run of commit 57edacf are therefore about 210
 minutes alone, and two cores need about 105 minutes (about 98 by the second
-run's 274, and about 85 at the speed of the run of commit f5efafd). That estimate was made by that arithmetic, not by a run on
-two cores. With a machine as slow as in this run, a CI of 120 minutes leaves
-little room.
+run's 274, and about 85 at the speed of the run of commit f5efafd). The
+run of commit 0ed71f2, 274.6 CPU-minutes, gives about 98 minutes on two
+cores. That estimate was made by that arithmetic, not by a run on two
+cores. A CI stopped at 120 minutes on two cores leaves little room.
 
 What the whole-modulator runs spend
 -----------------------------------

@@ -64,14 +64,14 @@ plate bias              200 uA
    * - reading error at full scale (% FS)
      - 0.5 at tt, 1
      - 0.108
-     - 0.465
+     - 0.472
      - 0.279
      - extracted
    * - model against transistors, code difference (%)
      - 1
-     - 0.037
-     - 0.304
-     - 0.310
+     - 0.040
+     - 0.311
+     - 0.318
      - model, extracted
    * - VDDA current (mA)
      - 1.1 at tt
@@ -82,14 +82,14 @@ plate bias              200 uA
    * - SNDR at -1 dBFS, worst of 4 samples at -40 C and 125 C (dB)
      - at least 62
      -
-     - 67.87
+     - 67.97
      -
      - model
    * - residual offset, worst of 8 samples (uV)
      - 20
-     - 0.240
-     - 0.390
-     - 0.279
+     - 0.513
+     - 0.615
+     - 0.408
      - extracted
    * - gain error (%)
      - 0.5
@@ -99,15 +99,15 @@ plate bias              200 uA
      - extracted
    * - input noise at 20 kHz and 125 C (nV/rtHz)
      - 40
-     - 29.0
-     - 30.5
-     - 27.4
+     - 29.6
+     - 30.9
+     - 28.1
      - extracted
    * - integrator headroom in overload (mV)
      - at least 200
-     - 785
-     - 703
-     - 860
+     - 783
+     - 707
+     - 859
      - extracted
    * - quantizer codes in overload
      - 1 to 6
@@ -117,16 +117,23 @@ plate bias              200 uA
      - extracted
    * - first integrator phase margin (deg)
      - 60
-     - 78.4
-     - 79.1
-     - 76.9
-     - schematic
+     - 78.2
+     - 79.2
+     - 76.2
+     - extracted
    * - first integrator CMFB phase margin (deg)
      - 45
-     - 57.9
-     - 58.9
-     - 52.4
-     - schematic
+     - 61.0
+     - 60.8
+     - 57.6
+     - extracted
+   * - first integrator CMFB phase margin at 1.62 V, -40 C and 125 C (deg,
+       own row)
+     - 45
+     -
+     -
+     - 53.6, 53.9
+     - extracted
    * - second integrator phase margin (deg)
      - 60
      - 94.1
@@ -177,12 +184,10 @@ plate bias              200 uA
      - routed logic
 
 Every figure of this table comes from the sign-off run of ``.ci/run`` in a
-fresh clone of commit 6990f70, but the flow's. In that run every row was met
-but the three of the flow, whose command reached its 30-minute time-out
-while an outside-CI run of ten more simulations shared the machine, so the
-run ended in SIGNOFF FAIL. The flow's rows are from the flow bench of the
-next run of ``.ci/run``, on commit ce12338 with the same circuits and logic. The bias settles by the end of a
-1 ms ramp at every corner (0 us). The stretch targets of 5 uV of offset and
+fresh clone of commit 0ed71f2, in which both configurations ended in SIGNOFF
+PASS. The first integrator's rows are read on the drawn core in its
+integrator (First integrator, below). The bias settles by the end of a 1 ms
+ramp at every corner (0 us). The stretch targets of 5 uV of offset and
 65 dB of SNDR are met by every sample. The logic and flow rows are judged
 once, since no corner of the channel bears on them.
 
@@ -193,18 +198,18 @@ Reading error at full scale is the distance between CODE and the code that
 v_u at the corner predicts for the plate's Hall voltage, in percent of 16384
 (channel bench, whole channel on transistors with the logic in
 co-simulation, core extracted, in the sign-off run of ``.ci/run`` on commit
-6990f70).
+0ed71f2).
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-CODE at +15 mV            16368    16635     15789
+CODE at +15 mV            16368    16636     15789
 expected CODE             16350    16559     15835
-reading error (% FS)      0.108    0.465     0.279
+reading error (% FS)      0.108    0.472     0.279
 v_u (mV)                  8.878    8.767     9.163
 VDDA current (mA)         0.591    0.418     0.891
-V1 peak (mV)              165      143       189
-V2 peak (mV)              216      203       240
+V1 peak (mV)              165      144       190
+V2 peak (mV)              211      195       244
 ========================  =======  ========  ========
 
 The decimator divides out the ideal loop's gain for the chopped input
@@ -215,8 +220,8 @@ the loop adds a pattern of a few codes that depends on the plate offset:
 doc/failures.rst (Channel reading error) estimates 0.15% of the reading at
 7.5 mV and up to 0.32% at 2 mV at tt, so the goal of 0.25% of the reading at
 tt is met at full scale and at 7.5 mV and missed at 2 mV (signoff/pending).
-The model's code moves 0.30% from the transistors' at ss_cold and ff_hot
-(0.04% at tt), where the ideal loop's term is taken at tt.
+The model's code moves 0.31% and 0.32% from the transistors' at ss_cold and
+ff_hot (0.04% at tt), where the ideal loop's term is taken at tt.
 
 Front end
 ---------
@@ -232,18 +237,18 @@ its chains (doc/design.rst, Front-end benches).
 ==============================  ============  ============  ============
 Figure                          tt            ss_cold       ff_hot
 ==============================  ============  ============  ============
-residual offset, 8 samples      -0.240 to     -0.390 to     -0.279 to
-(uV)                            -0.042        -0.119        +0.276
-DAC term of the code, 8         -0.174 to     -0.264 to     -0.417 to
-samples (uV, not in the row)    +0.474        +0.442        +0.366
-V1 drift over the spin, 8       2.9 to 90     11 to 74      16 to 124
+residual offset, 8 samples      -0.513 to     -0.615 to     -0.408 to
+(uV)                            -0.011        -0.016        +0.274
+DAC term of the code, 8         -0.397 to     -0.452 to     -0.368 to
+samples (uV, not in the row)    +0.676        +0.443        +0.790
+V1 drift over the spin, 8       5.1 to 82     1.6 to 82     10 to 133
 samples, magnitude (mV)
 gain error (%)                  +0.066        +0.194        -0.288
 ==============================  ============  ============  ============
 
-These figures come from the sign-off run of ``.ci/run`` on commit 6990f70.
-Every run took one pass but sample 5 at ff_hot, whose first pass drifted by
-164 mV and which took a second. The largest offset, 0.390 uV at ss_cold,
+These figures come from the sign-off run of ``.ci/run`` on commit 0ed71f2.
+Every run took one pass but sample 1 at ff_hot, whose first pass drifted by
+156 mV and which took a second. The largest offset, 0.615 uV at ss_cold,
 meets the 20 uV row and the 5 uV stretch target. The gain error is given
 with its sign (the row takes its magnitude): ota1 now sinks the DAC's
 common-mode current at its inputs, which follows the bias current and so
@@ -286,13 +291,14 @@ Core layout
 
 .. image:: core_layout.png
 
-The drawn core is 385 um by 297 um (114,508 um2). In ``signoff run
-signoff/core.toml`` (same run) it has no DRC error in the KLayout deck or in
-Magic's full rules, its LVS matches (188 devices and 26 ports), and its
-extracted netlist carries 3,821 fF of wiring. R_in against the DAC element
-resistor, read from the labelled inner nets, is within 0.00006% of 1/63 at
-tt, 0.00001% at ss_cold and 0.0027% at ff_hot, against 0.1%. With the strips
-of one R_in drawn 0.5 um short it reads 0.60%.
+The drawn core is 413 um by 297 um (122,782 um2), of which ota1 takes
+238 um by 160 um. In ``signoff run signoff/core.toml`` of the sign-off run
+of commit 0ed71f2 it has no DRC error in the KLayout deck or in Magic's full
+rules, its LVS matches uniquely (114 devices after merging, 60 nets, 26
+ports), and its extracted netlist carries 3,710 fF of wiring. R_in against
+the DAC element resistor, read from the labelled inner nets, is within
+0.00005% of 1/63 at tt, 0.00001% at ss_cold and 0.0035% at ff_hot, against
+0.1%. With the strips of one R_in drawn 0.5 um short it reads 0.61%.
 
 First integrator
 ----------------
@@ -300,30 +306,60 @@ First integrator
 .. image:: ota1_bode.png
 
 The plot is made by ``make plots`` from the ota1 bench at three corners on
-the schematic.
+the schematic (commit ad4fdfb).
 
 The open-loop gain of ota1 with its integrator load (ota1 bench, schematic,
-``signoff sim bench/crossings.toml ota1`` on commit 2cf4b1b):
+``make plots`` on commit ad4fdfb):
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-DC gain (dB)              87.5     86.8      85.9
+DC gain (dB)              87.2     86.5      85.7
 GBW (MHz)                 29.4     22.2      39.1
 phase margin (deg)        66.8     67.1      65.3
 supply current (uA)       285      191       438
 ========================  =======  ========  ========
 
-The extracted ota1 at tt gives 87.2 dB, 28.2 MHz, 66.3 degrees and 287 uA
-(the same bench pointed at the extracted devices, run once outside CI). Its
-GBW is 5% lower, mostly because the extraction adds about 109 fF of met4 over
-met3 in parallel with each Miller capacitor.
+The extracted ota1 gives 87.1, 86.5 and 85.4 dB, 27.9, 21.2 and 37.2 MHz,
+66.4, 66.8 and 64.7 degrees and 287, 192 and 441 uA at tt, ss_cold and
+ff_hot (``make ota1-drawn`` on commit ad4fdfb: the same bench with ota1
+extracted from its drawing in the core, run once outside CI). Its GBW is 5% lower, mostly
+because the extraction adds about 105 fF of met4 over met3 in parallel with
+each Miller capacitor.
+
+The loops of the first integrator are read on the drawn core in its
+integrator: the extracted core (ota1, C1, R_in, the DAC and their wiring),
+the plate and switchbox in phase 0 at its input, and V1 loaded by the
+second integrator and the quantizer sum (loop1 bench, Tian's double
+injection across each C1 for the differential loop and across ota1's 10k
+common-mode gate resistor for the common-mode loop, in the sign-off run of
+commit 0ed71f2, the columns at 1.62 V from the row
+``integrator1_cm_phase_margin_low_supply``):
+
+===============================  ======  ========  ======  ============  ============
+Figure                           tt      ss_cold   ff_hot  ff, 1.62 V,   ff, 1.62 V,
+                                                           -40 C         125 C
+===============================  ======  ========  ======  ============  ============
+differential margin (deg)        78.2    79.2      76.2    74.2          76.5
+differential crossover (MHz)     16.6    13.0      21.0    19.6          19.9
+common-mode margin (deg)         61.0    60.8      57.6    53.6          53.9
+common-mode crossover (MHz)      4.23    3.02      5.51    4.94          5.17
+common-mode gain, 10 Hz (dB)     83.9    81.5      82.9    82.6          82.4
+===============================  ======  ========  ======  ============  ============
+
+The common-mode loop's second pole is the ncm node, the gates of the
+common-mode load devices m4 and of their diode, which are kept at 16 um2
+each. The loop keeps its least phase at fast transistors and the low
+supply, which a row of the project's own holds at both ends of the
+temperature range. The differential loop is opened across C1, so the
+replica that scales the injection holds C1's two MIM devices and the 173 fF
+of wiring that the extraction finds across each half of it.
 
 Input noise at 20 kHz and 125 C, in the worse chopper state (noise bench on
 the extracted core, an estimate from .noise, since ngspice has no periodic
-noise analysis, in the sign-off run of commit 57edacf): 28.3 nV/rtHz at tt,
-29.8 at ss_cold and 26.6 at ff_hot. The plate and switchbox are a noiseless
-source of their own resistance ahead of the core (2588 Ohm at tt), whose
+noise analysis, in the sign-off run of commit 0ed71f2): 29.6 nV/rtHz at tt,
+30.9 at ss_cold and 28.1 at ff_hot. The plate and switchbox are a noiseless
+source of their own resistance ahead of the core (2559 Ohm at tt), whose
 extracted chopper makes its own noise. Each of the 102 strips of R_in and of
 the six connected DAC elements adds noise in each chopper state.
 
@@ -418,39 +454,40 @@ Overload
 
 At +15 mV with 10 mV of plate offset, and at -15 mV with the offset
 reversed, over the extreme step entered from the opposite chop state
-(overload bench, core extracted, in the sign-off run):
+(overload bench, core extracted, in the sign-off run of commit 0ed71f2):
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss_cold      ff_hot
 ==============================  ===========  ===========  ===========
-headroom from either rail (mV)  787          703          864
+headroom from either rail (mV)  783          707          859
 quantizer codes                 1 to 6       1 to 6       1 to 6
-margin to full code (mV)        6.7          6.9          5.2
+margin to full code (mV)        6.83         7.50         5.00
 ==============================  ===========  ===========  ===========
 
 The margin is the closest the quantizer input came, just before a rising
 clock edge, to the threshold of code 7 or of code 0.
 
 With four mismatch samples a corner (``make overload-mismatch``, run once
-outside CI on commit 6990f70, whose circuits are those of the sign-off run
-below), each figure is the range over the samples of the worse sign:
+outside CI on commit ad4fdfb), each figure is the range over the samples of
+the worse sign:
 
 ==============================  ===========  ===========  ===========
 Figure                          tt           ss_cold      ff_hot
 ==============================  ===========  ===========  ===========
-headroom from either rail (mV)  777 to 793   694 to 708   848 to 863
+headroom from either rail (mV)  778 to 792   697 to 702   855 to 863
 quantizer codes                 1 to 6       1 to 6       1 to 6
-margin to full code (mV)        5.64 to      5.82 to      4.98 to
-                                6.78         7.61         6.03
+margin to full code (mV)        5.44 to      6.05 to      4.82 to
+                                7.02         8.22         6.85
 ==============================  ===========  ===========  ===========
 
 No sample reached code 0 or code 7. The margin is taken against the ladder
 taps, and each comparator's own offset (about 1 mV rms, Quantizer) comes on
-top of it, so the smallest margin, 4.98 mV at ff_hot, is about 4.8 times
-the comparators' spread there. With the comparators of commit 2971346 one of
+top of it, so the smallest margin, 4.82 mV at ff_hot, is about 4.7 times
+the comparators' spread there (1.03 mV rms). With the comparators of commit 2971346 one of
 the four samples at tt reached code 7 and one at ff_hot came within 0.4 mV
 of full code (commits 2cf4b1b and 466598d). The runs without mismatch in
-the same command read 7.17, 7.22 and 4.97 mV of margin.
+the same command read 6.83, 7.50 and 5.00 mV of margin, as in the sign-off
+run.
 
 SNDR and the model
 ------------------
@@ -461,13 +498,13 @@ RTL, 4096 codes in Verilator with a -1 dBFS tone (13.37 mV peak at the
 plate) on FFT bin 409 (998.5 Hz) over the plate offset. SNDR is taken over 0
 to 5 kHz without the DC bin. Every model parameter comes from a block
 simulation at the run's corner and mismatch sample on the extracted core
-(sndr bench, in the sign-off run of ``.ci/run`` on commit 6990f70):
+(sndr bench, in the sign-off run of ``.ci/run`` on commit 0ed71f2):
 
 =======================  ========================  ========================
 Figure                   ss_cold, -40 C            ss_cold, 125 C
 =======================  ========================  ========================
-SNDR, samples 1 to 4     73.48, 73.63, 74.29,      72.51, 72.49, 72.36,
-(dB)                     67.87                     68.08
+SNDR, samples 1 to 4     73.35, 73.55, 74.38,      72.11, 71.91, 72.52,
+(dB)                     67.97                     68.74
 =======================  ========================  ========================
 
 The row (62 dB) and the stretch target of 65 dB are met in every sample.
@@ -496,8 +533,9 @@ margin to full code (mV)         5.48          3.91
 The step's 20% spread over the supply range moves SNDR by under 1 dB. At
 1.98 V the larger step drives the quantizer input further after each chop
 reversal, and the model's margin falls by 1.6 mV. The overload bench on
-transistors at ff_hot (1.98 V) reads 4.97 mV of margin without mismatch and
-at least 4.98 mV over four samples.
+transistors at ff_hot (1.98 V) reads 5.00 mV of margin without mismatch in
+the sign-off run of commit 0ed71f2, and at least 4.82 mV over four samples
+(``make overload-mismatch`` on commit ad4fdfb).
 
 .. image:: model_spectrum.png
 
@@ -505,8 +543,8 @@ at least 4.98 mV over four samples.
 
 The spectrum and the code against the Hall voltage are the model's, with
 the parameters of the first sample at ss_cold and 125 C (``make plots`` on
-the tree of commit 4e60162, whose sndr runs give the same figures as those
-of the sign-off run).
+commit ad4fdfb, whose sndr runs give the same parameters and figures as
+those of the sign-off run).
 The error against the corner's own DAC unit is the loop's, about +0.2% of
 reading from the first integrator's overshoot after each chop reversal,
 which the sine weight counts more than the lag before it.
@@ -517,23 +555,23 @@ schematic blocks, at ss_cold (same run, range over the four samples):
 ==========================  ==================  ==================
 Parameter                   -40 C               125 C
 ==========================  ==================  ==================
-R_total (kOhm)              21.71 to 21.73      24.25 to 24.27
-C1 with wiring (pF)         4.413 to 4.414      4.413 to 4.414
-ota1 DC gain                18,272 to 19,122    16,161 to 16,691
-ota1 GBW (MHz)              20.8 to 21.6        21.2 to 21.5
-DAC elements (mV)           8.772 to 8.802      8.970 to 8.999
-input noise (nV/rtHz)       22.6 to 22.8        30.7 to 30.9
+R_total (kOhm)              21.64 to 21.67      24.15 to 24.18
+C1 with wiring (pF)         4.414 to 4.415      4.415 to 4.416
+ota1 DC gain                17,161 to 18,796    15,391 to 16,367
+ota1 GBW (MHz)              20.7 to 21.9        21.1 to 21.7
+DAC elements (mV)           8.742 to 8.785      8.930 to 8.974
+input noise (nV/rtHz)       23.2 to 23.3        31.9 to 32.0
 plate offset (mV)           9.33                12.19
-direct-path step (mV)       -2.79 to -2.86      -2.78 to -2.85
-loop delay (ns)             69.6 to 69.7        71.1 to 71.2
+direct-path step (mV)       -3.79 to -3.87      -3.78 to -3.86
+loop delay (ns)             82.0 to 82.1        84.3 to 84.5
 ==========================  ==================  ==================
 
 The loop delay is T/2, the delay of the retimed DAC step that carries the
 same charge as the element's current, and the delay of the sum node and the
 comparator preamplifier. The input noise adds the thermal noise of the plate
 and the switches to that of the extracted core. With the P-side resistor of
-DAC element 3 drawn with six strips, that element reads 8.3% large and the
-SNDR falls to 51.8 dB in the worst run, so the row fails.
+DAC element 3 drawn with six strips, that element reads 8.1 to 8.4% large
+and the SNDR falls to 52.6 dB in the worst run (same run), so the row fails.
 
 Each block simulation of wrachop/blocks.py is a deck of its own, and ngspice
 draws the mismatch of each device as it expands the deck, in netlist order,
@@ -551,8 +589,8 @@ mismatch. Every parameter is therefore a valid draw of its own block, but the
 parameters of one sample are not one chip: its DAC delay and noise belong to
 other cores than its DAC elements, and its preamplifier delay to another
 flash than its thresholds. These move little with mismatch (over the four
-samples at ss_cold and -40 C of the run above, the loop delay spans 69.6 to
-69.7 ns and the noise 22.6 to 22.8 nV/rtHz), and the DAC elements and thresholds, which
+samples at ss_cold and -40 C of the run above, the loop delay spans 82.0 to
+82.1 ns and the noise 23.2 to 23.3 nV/rtHz), and the DAC elements and thresholds, which
 set the SNDR, each come from a single deck. Drawing every deck from one
 netlist was tried once on the thresholds deck of sample 1 at ss_cold and
 -40 C, outside the sign-off, where the added blocks took its 15 operating
@@ -561,14 +599,15 @@ budget of 2 minutes a run, so the decks were left as they are.
 
 The channel bench runs the model on its own input, +15 mV with the plate
 offset of its corner, and compares the model's mean code with the
-transistor CODE (model_gain_match, at most 1%):
+transistor CODE (model_gain_match, at most 1%, channel bench of the sign-off
+run of commit 0ed71f2, as in the Results table):
 
 ========================  =======  ========  ========
 Figure                    tt       ss_cold   ff_hot
 ========================  =======  ========  ========
-transistor CODE           16430    16661     15857
-model CODE                16394    16617     15864
-difference (%)            0.219    0.263     0.043
+transistor CODE           16368    16636     15789
+model CODE                16361.5  16584.3   15839.3
+difference (%)            0.040    0.311     0.318
 ========================  =======  ========  ========
 
 Logic
@@ -585,7 +624,7 @@ must come at exactly the 3,107th clock. Codes must lie within 41 codes
 (0.25% of full scale) of the ideal, since the decimator divides out the
 ideal loop's gain, and within 82 where a code spans an input step, which
 takes up to 52 codes from +15 to -15 mV (logic bench of the sign-off run of
-commit 6990f70).
+commit 0ed71f2).
 
 =================================  =======
 Figure                             Value
@@ -598,8 +637,8 @@ With the decimator's hold-off counter reset to 2, VALID rises one period
 early and the testbench reports two failed checks.
 
 The logic goes through the kit's OpenROAD flow on sky130hd (flow bench of
-the run of ``.ci/run`` on commit ce12338) at 10.24 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff,
-1.95 V, -40 C) Liberty corners and a 5% derate:
+the sign-off run of commit 0ed71f2) at 10.24 MHz with the slow (ss, 1.60 V,
+-40 C) and fast (ff, 1.95 V, -40 C) Liberty corners and a 5% derate:
 
 =================================  ==========
 Figure                             Value
@@ -623,28 +662,27 @@ Crossed corners
 Each block's short bench was run once outside CI at the crossings that the
 three signed-off corners leave out (``make crossings``): ss_hot (ss, 1.62 V,
 125 C, high passives), ff_hot_lowv (ff, 1.62 V, 125 C, low passives),
-ff_cold_highv (ff, 1.98 V, -40 C, low passives), and tt transistors at
-1.8 V and 27 C with high (tt_rhigh) and low (tt_rlow) passives. Figures are
-from the schematic but for noise (extracted core). ota1, loop1, loop2, ota2,
-startup and noise ran on commit 2cf4b1b, switches on 8e528f0, comparator and
-quantizer on e6a4399, so the comparator row and the first integrator's rows
-are those of the circuits before the comparators were resized and before
-ota1 gained its common-mode sinks.
+ff_cold_highv (ff, 1.98 V, -40 C, low passives), and tt transistors at 1.8 V
+and 27 C with high (tt_rhigh) and low (tt_rlow) passives. Figures are from the
+schematic but for loop1 (drawn core) and noise (extracted core). ota1,
+loop1 and noise ran on commit ad4fdfb, loop2, ota2 and startup on
+2cf4b1b, switches on 8e528f0, comparator and quantizer on e6a4399, so the
+comparator row is that of the circuits before the comparators were resized.
 
 ==============================  =======  ===========  =============  ========  =======
 Figure                          ss_hot   ff_hot_lowv  ff_cold_highv  tt_rhigh  tt_rlow
 ==============================  =======  ===========  =============  ========  =======
-ota1 DC gain (dB)               85.9     85.6         88.2           87.2      87.9
+ota1 DC gain (dB)               85.6     85.4         87.9           86.9      87.6
 ota1 GBW (MHz)                  22.3     36.8         42.1           22.5      40.2
-loop1 phase margin (deg)        81.2     77.0         73.6           80.3      76.2
-loop1 CMFB margin (deg)         58.8     49.5         55.8           62.0      53.1
+loop1 phase margin (deg)        81.1     76.5         73.4           79.9      76.3
+loop1 CMFB margin (deg)         61.3     53.9         59.0           64.1      57.0
 loop2 phase margin (deg)        101.5    83.8         87.3           99.1      87.3
 loop2 CMFB margin (deg)         78.5     72.2         75.3           79.7      75.1
 ota2 DC gain (dB)               66.7     64.6         66.1           66.4      66.6
 bias settling, 1 us ramp (us)   3.23     1.91         1.72           3.14      1.70
 comparator, 10 uV (ns)          2.71     2.37         1.30           1.91      1.91
 ladder step (mV)                8.03     8.06         8.08           8.05      8.04
-noise at 125 C (nV/rtHz)        29.8     26.8         26.7           30.0      26.4
+noise at 125 C (nV/rtHz)        30.9     28.1         28.1           31.3      27.6
 sense switch (Ohm)              76.6     66.0         22.3           43.5      43.5
 bias-in switch (Ohm)            83.7     67.0         16.8           35.9      35.9
 sense gap (ns)                  4.22     2.57         2.48           4.18      2.49
@@ -654,5 +692,7 @@ Every block works at every crossing. The bias-in switch first read 107 Ohm
 at ss_hot against its budget of 100 Ohm and was widened, and the crossing is
 now held by rows of the project's own configuration. The thinnest margins
 are the bias-in switch at ss_hot (83.7 Ohm against 100) and the first
-integrator's common-mode loop at ff_hot_lowv (49.5 degrees against 45). The noise row is taken at 125 C, so ss_hot and ff_cold_highv repeat
-ss_cold and ff_hot there.
+integrator's common-mode loop at tt with low passives, where the same
+command also ran loop1 at 1.62 V (the project's own row) and read 52.3
+degrees at -40 C and 52.7 at 125 C against 45. The noise row is taken at
+125 C, so ss_hot and ff_cold_highv repeat ss_cold and ff_hot there.

@@ -339,7 +339,7 @@ Core layout
 -----------
 
 The core (chopper, both R_in, ota1, C1 and the DAC) is drawn by
-``layout/core.py`` in 385 um by 297 um (``make layout``, ``make layout-png``
+``layout/core.py`` in 413 um by 297 um (``make layout``, ``make layout-png``
 for doc/core_layout.png). The 116 strips of R_in and the DAC lie in one array
 of 240 strips, two live columns of 58 rows with a dummy column on each side
 and a dummy row at top and bottom, all strips of one orientation. Every
@@ -351,13 +351,18 @@ order P N N P, top plates on VGP and VGN. The chopper is one row of four equal
 devices and the DAC switches one row of 28. ota1 has its input pair as a
 cross-quad in one n-well with dummies at the ends, and its loads and mirrors
 interdigitated with equal orientation, in fingers of 20 um (pair and tail)
-and 50 um (output stage). Every port and the inner nets CP, CN, VGP, VGN and
+and 50 um (output stage). Its devices stand in rows of islands between
+channels of met2 tracks. Its pins and supplies have met3 columns on its left
+edge, a net that ends on a capacitor (the sense node and the Miller nodes)
+has its column between the islands and the capacitors, and every other net
+one over its own devices, so that no inner node runs the width of the cell.
+Every port and the inner nets CP, CN, VGP, VGN and
 the AP and AN node of each DAC element are labelled in the top cell.
 
 The extracted core (``signoff extract signoff/core.toml core``) adds about
 170 fF of met4 over met3 across each half of C1
-(4.5% of C1, which lowers K1 by the same share), about 360 fF on each virtual
-ground and 530 fF on each integrator output.
+(4.5% of C1, which lowers K1 by the same share), about 390 fF on each virtual
+ground and 510 fF on each integrator output.
 
 Ports of the blocks
 -------------------

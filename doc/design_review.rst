@@ -122,6 +122,12 @@ this project, or says plainly that the part it concerns is not built yet.
        from the corner. The drawn ratio is held by its own row on the
        extracted core (DR-10).
      - ``wrachop/scale.py``; channel and gain benches
+   * - R-3
+     - The first integrator's loop bench held the schematic ota1; on the
+       drawn core the common-mode loop kept 44.7 degrees at ff_hot.
+     - minor
+     - Smaller m4 and ncm diode, inner nets routed over their devices.
+     - loop1 on the drawn core; ``integrator1_cm_phase_margin_low_supply``
    * - DR-9
      - A circuit fault meant to move the model drops a strip from a DAC
        resistor in the netlist alone, but every bench simulates the extracted

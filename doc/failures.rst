@@ -105,6 +105,34 @@ output stage give 85.9 dB there.
 With loads of L = 8 the first stage added as much flicker noise as the input
 pair, for 18.4 nV/rtHz at 20 kHz and 125 C. Loads of L = 16 give 17.2.
 
+The loop bench held the schematic ota1 with estimated wire loads, although
+ota1 is drawn in the core, and read 52.4 degrees of common-mode margin at
+ff_hot. On the drawn core in its integrator (commit 4054825) the loop kept
+49.8, 50.6 and 44.7 degrees at tt, ss_cold and ff_hot, and 41.5 and 41.0 at ff
+and 1.62 V at -40 and 125 C. The loop's second pole is the ncm node, where the
+diode and both m4 devices (36 um2 each) sat at about 3.5 times the crossover,
+so the schematic had little phase to spare. Removing every wiring capacitance
+of the common-mode nets from the extracted netlist gave back 7.6 degrees at
+ff_hot, spread over the sense node, dc1, dc2, ctail and ncm (scratch runs of
+the loop bench, as are the two attempts below). The layout script ran the met3
+column of every net that crossed more than one track channel along the left
+edge of ota1, so these nets ran the width of the cell twice, and its
+alphabetical track order laid dc1 beside dc2 and d1p. Columns over their own
+devices, alone, gave 48.1 degrees at ff_hot and 44.4 at ff, 1.62 V and 125 C.
+m4 and the diode at w = 3, l = 3 gave 61.6 degrees at ff_hot but raised the
+input noise at 20 kHz and 125 C from 29.0 to 30.3 nV/rtHz at tt, since m4's
+flicker noise grows as its area falls. At w = 4, l = 4 with the new columns
+the loop keeps 57.6 degrees at ff_hot and 53.6 at ff, 1.62 V and -40 C, for
+29.6 nV/rtHz (sign-off run of commit 0ed71f2).
+
+The loop bench opens the differential loop by a floating injection across
+each C1, scaled by a replica of the branch. The replica first held the two
+MIM devices alone, while the extraction also puts 172 and 175 fF of met4
+over met3 across each half of C1, so it had 4.5% too little admittance and
+read the differential margin 2.7 degrees high at ff_hot (78.9 on commit
+3e05fad against 76.2). The replica now holds 173 fF beside the MIM devices
+(commit 0ed71f2).
+
 Second integrator and bias
 --------------------------
 

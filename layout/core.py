@@ -698,7 +698,8 @@ def draw_c1(layout):
     return cell, top + 2
 
 
-# ota1: rows of islands between met2 track channels, met3 columns on the left edge
+# ota1: rows of islands between met2 track channels; met3 columns at the left edge for pins and
+# supplies, beside the capacitors for the nets that end on them, over their own devices for the rest
 
 TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.48

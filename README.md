@@ -23,39 +23,34 @@ doc/design.rst describes the loop, the timing and the ports of every block.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` in a fresh clone of commit
-6990f70 with an empty HOME (`signoff run signoff/core.toml`, which ended in
-SIGNOFF PASS, then `signoff run signoff/wrachop.toml`). Every row of
-`signoff/wrachop.toml` was met in that run but the three rows of the logic
-flow, whose command was stopped at its 30-minute time-out while up to ten
-other simulations of an outside-CI run shared the eight cores, so the run
-ended in SIGNOFF FAIL. The flow's figures below are from the next run of
-`.ci/run`, on commit ce12338 with the same circuits and logic, in which the
-flow took about 28 minutes; that run had not ended when these figures were
-written (doc/benchmarks.rst). The core (chopper, R_in, ota1, C1 and the DAC) is drawn by `layout/core.py`, and every bench
-that holds it simulates its extracted netlist, while the other blocks are
-schematics with estimated wire loads. signoff labels these rows "met on the
-schematic" because their benches also hold schematic blocks, so the benches
-check for the extracted core themselves. The SNDR comes from the real-number
-model of the modulator (`model/`), whose parameters are taken from block
-simulations of the extracted core and the schematic blocks at each run's
+Figures from the sign-off run of `.ci/run` in a fresh clone of commit 0ed71f2
+with an empty HOME, in which `signoff run signoff/core.toml` and `signoff run
+signoff/wrachop.toml` both ended in SIGNOFF PASS (doc/benchmarks.rst).
+The core (chopper, R_in, ota1, C1 and the DAC) is drawn by `layout/core.py`,
+and every bench that holds it simulates its extracted netlist, while the other
+blocks are schematics with estimated wire loads. signoff labels these rows
+"met on the schematic" because their benches also hold schematic blocks, so
+the benches check for the extracted core themselves. The SNDR comes from the
+real-number model of the modulator (`model/`), whose parameters are taken from
+block simulations of the extracted core and the schematic blocks at each run's
 corner and mismatch sample. The offset, SNDR and flash figures are the worst
 of their mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| reading error at full scale (% FS) | 0.5 at tt, 1 | 0.108 | 0.465 | 0.279 | extracted | channel |
-| model against transistors at +15 mV, code difference (%) | 1 | 0.037 | 0.304 | 0.310 | model, extracted | channel |
-| SNDR at -1 dBFS in 5 kHz, worst of 4 samples at -40 C and 125 C (dB) | at least 62 | | 67.87 | | model | sndr |
-| residual offset, one spin, worst of 8 mismatch samples (uV) | 20 | 0.240 | 0.390 | 0.279 | extracted | offset |
+| reading error at full scale (% FS) | 0.5 at tt, 1 | 0.108 | 0.472 | 0.279 | extracted | channel |
+| model against transistors at +15 mV, code difference (%) | 1 | 0.040 | 0.311 | 0.318 | model, extracted | channel |
+| SNDR at -1 dBFS in 5 kHz, worst of 4 samples at -40 C and 125 C (dB) | at least 62 | | 67.97 | | model | sndr |
+| residual offset, one spin, worst of 8 mismatch samples (uV) | 20 | 0.513 | 0.615 | 0.408 | extracted | offset |
 | gain error (%) | 0.5 | 0.066 | 0.194 | 0.288 | extracted | gain |
-| input noise at 20 kHz, 125 C (nV/rtHz, estimate from .noise) | 40 | 29.0 | 30.5 | 27.4 | extracted | noise |
-| integrator headroom in overload (mV) | at least 200 | 785 | 703 | 860 | extracted | overload |
+| input noise at 20 kHz, 125 C (nV/rtHz, estimate from .noise) | 40 | 29.6 | 30.9 | 28.1 | extracted | noise |
+| integrator headroom in overload (mV) | at least 200 | 783 | 707 | 859 | extracted | overload |
 | quantizer codes in overload | 1 to 6 | 1 to 6 | 1 to 6 | 1 to 6 | extracted | overload |
-| quantizer input from the threshold of full code in overload (mV) | | 7.17 | 7.22 | 4.97 | extracted | overload |
+| quantizer input from the threshold of full code in overload (mV) | | 6.83 | 7.50 | 5.00 | extracted | overload |
 | VDDA current (mA) | 1.1 at tt | 0.591 | 0.418 | 0.891 | extracted | channel |
-| first integrator phase margin (deg) | 60 | 78.4 | 79.1 | 76.9 | schematic | loop1 |
-| first integrator CMFB phase margin (deg) | 45 | 57.9 | 58.9 | 52.4 | schematic | loop1 |
+| first integrator phase margin (deg) | 60 | 78.2 | 79.2 | 76.2 | extracted | loop1 |
+| first integrator CMFB phase margin (deg) | 45 | 61.0 | 60.8 | 57.6 | extracted | loop1 |
+| first integrator CMFB phase margin at 1.62 V, -40 C and 125 C (deg, own row) | 45 | | | 53.6, 53.9 | extracted | loop1 |
 | second integrator phase margin (deg) | 60 | 94.1 | 103.1 | 84.1 | schematic | loop2 |
 | second integrator CMFB phase margin (deg) | 45 | 77.7 | 80.2 | 74.6 | schematic | loop2 |
 | bias settling after a 1 us ramp (us) | 10 | 2.38 | 2.92 | 1.91 | schematic | startup |
@@ -70,23 +65,24 @@ of their mismatch samples.
 | longest sense gap (ns, own row) | 5 | 3.27 | 4.24 | 2.71 | schematic | switches |
 | R_in against R_e, worst element and side (% of 1/63, core.toml) | 0.1 | 0.0001 | 0.0000 | 0.0035 | extracted | ratio |
 
-The reading error at tt fell from 0.485% to 0.108% of full scale. The
-decimator's scale now divides out the ideal loop's own gain for the chopped
-input (0.21%), and ota1 sinks the DAC's common-mode current at its inputs,
-which had flowed back through the plate and added to the bias current in the
-Hall EMF (0.22%, doc/failures.rst). The offset bench reads the input where it
-enters the first integrator, and known inputs read back through it within
-0.17 uV at every corner (`make readback`, doc/datasheet.rst), so the 5 uV
-stretch target is met by all 24 samples. The comparators were resized so
-that each threshold, with its ladder taps, lies within about 1 mV rms of its
-ideal place under mismatch on the whole clocked comparator (1.9 mV before),
-and the loop was rescaled for the longer loop delay that this costs
-(doc/design.rst). The 65 dB SNDR stretch target is now met by every sample
-at both temperatures, and with four mismatch samples a corner, run once
-outside CI (`make overload-mismatch`), no sample reaches code 0 or 7 in
-overload, with at least 4.98 mV of margin to full code. The sense and
-chopper switches and the drivers' delay were resized, so every switch row
-keeps at least 10% of margin. The three planted faults of
+The decimator's scale divides out the ideal loop's own gain for the chopped
+input, and ota1 sinks the DAC's common-mode current at its inputs, so the
+reading error at tt is 0.108% of full scale (doc/failures.rst, Channel
+reading error). The offset bench reads the input where it enters the first
+integrator, and known inputs read back through it within 0.17 uV at every
+corner (`make readback` on commit 707ea10, doc/datasheet.rst), so the 5 uV
+stretch target is met by all 24 samples. Each comparator threshold, with its
+ladder taps, lies within about 1 mV rms of its ideal place under mismatch on
+the whole clocked comparator, and the 65 dB SNDR stretch target is met by
+every sample at both temperatures. With four mismatch samples a corner, run
+once outside CI on commit ad4fdfb (`make overload-mismatch`), no sample
+reached code 0 or 7 in overload, with at least 4.82 mV of margin to full
+code. Every switch row keeps at least 10% of margin. The first integrator's loops are read on the
+drawn core in its integrator (extracted ota1, C1, R_in, DAC and wiring,
+with the plate and switchbox at its input). Its common-mode loop keeps 57.6
+degrees at ff_hot, 53.6 at ff and 1.62 V (a row of the project's own), and
+52.3 at tt with low passives and 1.62 V, the lowest crossing found outside
+CI (doc/datasheet.rst, Crossed corners). The three planted faults of
 `signoff/wrachop.toml` (the bias start-up gate, DAC element 3 drawn with six
 strips, the decimator's hold-off of 2) and the one of `signoff/core.toml`
 (one R_in's strips drawn short) are each caught by their row.
@@ -106,19 +102,18 @@ the klayout module (`python3` when it is unset).
 Set up Python and run the whole channel at the typical corner, which draws
 the core, extracts it, prints the code read at a full-scale field against
 the code expected for it, and runs the model on the same input. It takes
-about half an hour on one core (35 to 38 minutes a corner in the CI run,
+about half an hour on one core (30 to 35 minutes a corner in the CI run,
 with every core busy):
 
     python3 -m pip install pytest numpy klayout && make channel
 
 Run the tests, which are the unit tests followed by `signoff run` on
 `signoff/core.toml` and on `signoff/wrachop.toml`. The whole CI run above
-took 43.3 minutes on 8 cores and 292 CPU-minutes, on a machine that ran the
-unchanged benches 1.24 times slower than the run of commit f5efafd (52.1
-minutes, 349 CPU-minutes). Later runs of the same circuits took 40.9 minutes
-and 274 CPU-minutes (commit 0ab06cd) and 36.6 minutes and 232 CPU-minutes
-(commit 15eed29), against a budget of 35 minutes and 250 CPU-minutes. A machine of two cores needs about 105 minutes
-by the estimate in doc/benchmarks.rst:
+took 38.8 minutes on 8 cores and 274.6 CPU-minutes, on a machine that ran
+the unchanged logic flow in 15.0 minutes against 15.9 in the run of commit
+57edacf (43.3 minutes, 292 CPU-minutes), against a budget of 35 minutes and
+250 CPU-minutes. A machine of two cores needs about 98 minutes by the
+estimate in doc/benchmarks.rst:
 
     make check
 
