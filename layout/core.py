@@ -897,9 +897,9 @@ def assemble(layout, name, rows, caps, pins, supplies, extra_wells=(), spans=Non
     placement = {net: [0.6 + 0.6 + slot * COLUMN_PITCH] for slot, net in enumerate(edge)}
     for net in supplies:
         placement[net].append(x_end - 1.0 - (COLUMN_PITCH if net == supply else 0.0))
-    busy = [(x, *extent(net)) for net in edge for x in placement[net]]
     for slot, net in enumerate(inner_caps):
         placement[net] = [x_end + 0.6 + slot * COLUMN_PITCH]
+    busy = [(x, *extent(net)) for net in placement for x in placement[net]]
     for net in nets:
         if net in placement:
             continue
