@@ -41,6 +41,12 @@ and 250 CPU-minutes: ``signoff/pending`` keeps the cost goal. The loop1
 bench holds the extracted core, the plate and the switchbox, and takes 4 to
 8 seconds a run.
 
+A second fresh-clone run, on commit 2a8e0a1 (which changes only documents
+after commit ad4fdfb), gave the same values in both configurations and took
+28.8 minutes and 201.9 CPU-minutes, with the flow in 12.1 minutes and the
+channel runs in 22.1 to 25.9: the machine's speed, not the design, moves
+these figures by a third from run to run.
+
 Run of commit 6990f70
 ---------------------
 
