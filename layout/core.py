@@ -193,7 +193,9 @@ def mos(sk, x0, y0, kind, w, l, fingers, lvt=False, body=None, gap=0.42):
         sk.rect("poly", xg, y0 - 0.13, xg + l, y0 + w + 0.485)
         top = gate_contact(sk, xg, xg + l, y0 + w + 0.235)
         sk.terminal(xg + nm(l / 2) / 1000, net, "up", top)
-    sk.rect("npc", gates[0][0], y0 + w + 0.135, gates[-1][0] + l, y0 + w + 0.505)
+    # a head's contacts start at least 0.05 inside its poly, so the strip runs 0.05 past the
+    # outer heads to enclose every poly licon by at least 0.1 (licon.15), as above and below
+    sk.rect("npc", gates[0][0] - 0.05, y0 + w + 0.135, gates[-1][0] + l + 0.05, y0 + w + 0.505)
     for xc, net in strips:
         bottom, _ = contact_column(sk, xc, y0, y0 + w)
         sk.terminal(xc, net, "down", bottom)

@@ -85,7 +85,10 @@ degrees at ff_hot, 53.6 at ff and 1.62 V (a row of the project's own), and
 CI (doc/datasheet.rst, Crossed corners). The three planted faults of
 `signoff/wrachop.toml` (the bias start-up gate, DAC element 3 drawn with six
 strips, the decimator's hold-off of 2) and the one of `signoff/core.toml`
-(one R_in's strips drawn short) are each caught by their row.
+(one R_in's strips drawn short) are each caught by their row. Neither DRC
+deck of the sign-off holds the kit's rule that NPC encloses each poly contact
+by 0.1 um (licon.15), so `tests/test_npc.py` checks it on the drawn core, and
+finds an NPC strip planted short of the gate contacts.
 doc/datasheet.rst gives the channel's figures in full, with the crossed
 corners and the plots, and doc/benchmarks.rst the run times.
 
