@@ -293,12 +293,21 @@ Core layout
 
 The drawn core is 413 um by 297 um (122,782 um2), of which ota1 takes
 238 um by 160 um. In ``signoff run signoff/core.toml`` of the sign-off run
-of commit 0ed71f2 it has no DRC error in the KLayout deck or in Magic's full
-rules, its LVS matches uniquely (114 devices after merging, 60 nets, 26
-ports), and its extracted netlist carries 3,710 fF of wiring. R_in against
-the DAC element resistor, read from the labelled inner nets, is within
-0.00005% of 1/63 at tt, 0.00001% at ss_cold and 0.0035% at ff_hot, against
-0.1%. With the strips of one R_in drawn 0.5 um short it reads 0.61%.
+of commit 0ed71f2 it has no DRC error in the kit's KLayout deck
+(sky130A_mr.drc) or in Magic's full rules, its LVS matches uniquely (114
+devices after merging, 60 nets, 26 ports), and its extracted netlist carries
+3,710 fF of wiring. R_in against the DAC element resistor, read from the
+labelled inner nets, is within 0.00005% of 1/63 at tt, 0.00001% at ss_cold
+and 0.0035% at ff_hot, against 0.1%. With the strips of one R_in drawn
+0.5 um short it reads 0.61%.
+
+Neither deck holds the kit's rule licon.15, that NPC encloses each poly
+contact by 0.1 um, which ``tests/test_npc.py`` checks on the drawn core. The
+core of commit b179cdb meets it, with the NPC strip over each row of gate
+contacts 0.05 um longer at each end than on commit 0ed71f2. In ``signoff run
+signoff/core.toml`` on b179cdb (SIGNOFF PASS) its extracted netlist is byte
+for byte that of the drawing before the change (commit 13aa895, the geometry
+of 0ed71f2), so every extracted figure of the 0ed71f2 run holds for it.
 
 First integrator
 ----------------
