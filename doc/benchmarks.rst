@@ -47,6 +47,16 @@ after commit ad4fdfb), gave the same values in both configurations and took
 channel runs in 22.1 to 25.9: the machine's speed, not the design, moves
 these figures by a third from run to run.
 
+A third fresh-clone run, on commit a19f03c (the core's NPC strips over the
+gate contacts, which leave the extracted netlist unchanged, and documents),
+took 29.4 minutes and 196.8 CPU-minutes (the shell's ``times``, 194.7 user
+and 2.1 system), and both configurations ended in SIGNOFF PASS with the
+phase margins, noise, offset and SNDR of the run of commit 0ed71f2. Its flow
+took 11.2 minutes, its channel runs 20.6 to 25.7, overload 9.9 to 12.4,
+offset 1.6 to 3.4 (46.7 in all), gain 4.2 to 4.4 and the flash mismatch
+runs 10.1 in all; the unit tests took 31 seconds. The faster flow against
+15.0 minutes shows a faster machine, not a cheaper sign-off.
+
 Run of commit 6990f70
 ---------------------
 

@@ -362,9 +362,10 @@ in its schematic at tt.
 
 The NPC strip over each transistor's row of gate contacts first ran only
 between the outer edges of the outer poly heads. A head's contacts start at
-least 0.05 um inside its poly, so the outer contact of 24 rows was enclosed by
-0.065 to 0.095 um against the 0.1 um of the kit's rule licon.15, which neither
-the KLayout deck nor Magic's rules in the sign-off report. The strip now runs
+least 0.05 um inside its poly, so in the drawing of commit 13aa895 the outer
+contact of 24 rows was enclosed by 0.065 to 0.095 um against the 0.1 um of
+the kit's rule licon.15, which neither the KLayout deck nor Magic's rules in
+the sign-off report. The strip now runs
 0.05 um past the outer heads, which leaves the extracted netlist unchanged,
 and ``tests/test_npc.py`` checks the rule on the drawn core.
 
